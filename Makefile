@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------
+# Makefile  set-up, build, tests and sign-off of alrit
+# ----------------------------------------------------------------------
+
+PYTHON  ?= python3
+VENV    := .venv
+BIN     := $(VENV)/bin
+SPEC    ?= specs/tcim.toml
+SIZES   ?= sizes/tcim.toml
+CONFIGS := signoff/tcim_cell.toml
+
+.PHONY: all venv cells test signoff signoff-full clean
+
+all: cells
+
+# ----------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------
+
+$(BIN)/alrit: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+venv: $(BIN)/alrit
+
+# ----------------------------------------------------------------------
+# Netlists and layouts from the committed sizes
+# ----------------------------------------------------------------------
+
+cells: venv
+	$(BIN)/alrit build --spec $(SPEC) --sizes $(SIZES)
+
+# ----------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------
+
+test: cells
+	$(BIN)/python -m pytest -q tests
+
+signoff: cells
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+signoff-full: cells
+	signoff run signoff/tcim_cell_full.toml
+
+clean:
+	rm -rf build

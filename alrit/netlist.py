@@ -1,0 +1,31 @@
+# ----------------------------------------------------------------------
+# netlist.py  SPICE netlists from jinja2 templates
+# ----------------------------------------------------------------------
+
+from pathlib import Path
+
+import jinja2
+
+from . import ROOT
+
+
+def um(value):
+    """A length in micrometres as ngspice reads it."""
+    return f"{value:.3f}u"
+
+
+def render(template, out, **values):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "templates"),
+                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    text = environment.get_template(template).render(um=um, **values)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    Path(out).write_text(text)
+    return text
+
+
+def bitcell(sizes, out, sizes_path="sizes/tcim.toml"):
+    return render("tcim_bitcell.spice.j2", out, sizes_path=sizes_path, **sizes)
+
+
+def array(out, rows, columns, ports):
+    return render("tcim_bitcell_array.spice.j2", out, name=f"tcim_bitcell_{rows}x{columns}", rows=rows, columns=columns, ports=ports)

@@ -1,0 +1,298 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst  findings of the plan reviews and their cover
+.. ----------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Scope
+========
+
+ALRIT is a 16x16 ternary compute-in-memory SRAM on IHP SG13G2. Each 9T cell
+stores one binary weight, and every column returns the ternary product of the
+row input and its weight on the read bitline, where two comparators resolve it
+against trimmed thresholds. A replica column and three trim codes (TVH, TVL and
+TSAE) let the macro calibrate itself.
+
+The project's own reviews of the plan are recorded here. Each finding is given
+with the case in which the design as planned would fail, its severity, the fix
+now in the design or the reason there is none, and the test or run that covers
+it. The findings come from reading the plan and from hand calculation, and no
+simulation was run for them. The figures in the failing cases are therefore
+hand estimates, and they are replaced by the results of the covering runs.
+
+Only the bitcell is built so far. A covering bench that does not exist yet is
+named as planned, and the status column says how much of the cover is built.
+
+2. Findings
+===========
+
+The findings of the review of the plan are listed in the table below, most
+serious first. Sections cited are those of the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 13 28 8 24 14 8
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-1
+     - Calibration searches do not fit the CI time
+     - A search that restarts the transient for each code simulates the
+       replica writes again every time. At an estimated 6.6 s per simulated ns
+       on the extracted 8x8 with periphery, one calibration takes 1.5 to 6
+       hours, and tcim_macro with three corners, four samples and fault (d)
+       needs about 15 CPU-hours against its 25 minutes of CI.
+     - serious
+     - The stored codes are confirmed first, and the routine searches only
+       when the confirmation fails. The search runs in one transient, with the
+       trim pins changed between cycles and the cell states set by ``.ic``.
+       Fault (d) is caught on the column slice at tt. Each configuration has a
+       short form for CI, and each bench is budgeted as runs times cycles
+       times the measured cost per cycle (Sections 6, 10.1 and 11.4).
+     - A timed ``signoff sim`` of the array bench at ss_cold on the extracted
+       8x8, and CI timed on two cores by each issue that adds CI work
+       (planned).
+     - not yet built
+   * - DR-2
+     - The encoder and VMID carry the read current of the whole row
+     - At ss and -40 C a 0 read of a row holding only +1 weights sends an
+       estimated 61 to 70 uA through LP. With 2 um encoder switches LP settles
+       about 70 mV high and RBL is still near 1.09 V at SAE, above VH, so the
+       0 is read as +1, and holding VMID within 10 mV against the 0.13 pC that
+       arrives before SAE would take about 13 pF.
+     - serious
+     - The path from the VMID spine to the far cell is kept below 150 ohm, so
+       LP rises by less than 20 mV. Each level is passed to each line by one
+       wide NMOS. VMID carries at least 6.5 pF besides the regulator, and both
+       are sized in the equations (Sections 3.1, 3.3 and 7.2).
+     - A row bench at ss_cold with 17 extracted cells on the extracted
+       tcim_rowenc and regulator, with all +1 and checkerboard weights and the
+       inputs +0 and -0, printing LP and each RBL at SAE (planned).
+     - not yet built
+   * - DR-3
+     - Read-stack mismatch is larger than the calibration guard
+     - The kit mismatch card gives 14 to 20 mV of threshold sigma for RS and
+       RP at 0.3 by 0.13 um, and the weakest of the 2560 cells of a 40-sample
+       8x8 run carries about half the nominal current. With VH at the centre
+       of the replica window a data cell 2.5 sigma weak keeps an estimated
+       3 mV of margin at ss_cold, which the Monte Carlo rows at tt do not see.
+     - serious
+     - RP, RN and RS are sized for the current of a stack 4 sigma weak. VH and
+       VL are placed a guard below the upper edge of their windows, which does
+       not depend on the read current, and the TSAE guard is taken from the
+       Monte Carlo spread. The release form adds 40-sample decode and
+       calibration rows at ss_cold and sf_cold, and its array bench decodes
+       each data cell (Sections 3.5, 6, 7.2 and 10.1, locked in
+       tcim_macro_full).
+     - A column slice with one RS shifted by +70 mV, and the 40-sample decode
+       at ss_cold and sf_cold printing the margin of each column to VH at SAE
+       (planned).
+     - not yet built
+   * - DR-4
+     - Codes found on the 8x8 do not carry over to the 16x16
+     - RBL grows from about 19 fF to about 26 fF and each row line serves 17
+       columns instead of 9, so the 16x16 needs an estimated 40% more time for
+       a 0 while one guard code gives 10 to 20%. With the 8x8 codes its 0
+       stays above VH at ss_cold and reads as +1, and read_access still passes
+       because it checks no value.
+     - serious
+     - Each macro size has its own codes, and the 16x16 is calibrated for the
+       datasheet starting from the 8x8 codes. The access bench checks the
+       value that it times, and C_RBL includes the comparator gates and the
+       precharge drain (Sections 3.6, 6, 7.2 and 10.1).
+     - The 16x16 access bench at ss_cold, run once with the 8x8 codes and
+       once with the codes of the 16x16 (planned).
+     - not yet built
+   * - DR-5
+     - Fault (d) planted as an open branch is not caught
+     - Opening the branch from tap 4 to the TVH selector leaves VH on its
+       decoupling capacitor near the voltage of tap 3. The window at tt spans
+       codes 2 to 6, so code 4 still passes and the calibration finds a code.
+     - serious
+     - Fault (d) is planted as a break of the series string at one tap, which
+       pulls the taps above the break to VDD and those below to VSS, so no
+       code separates the levels. An open branch is left to the ladder bench,
+       which prints each selected threshold against its ratio, because
+       catching it in the calibration would need a weaker design
+       (Section 10.2).
+     - Both patches applied to a copy. The break must give ``code_found = 0``
+       on the column slice at tt, and the open branch must fail the ladder
+       bench (planned).
+     - not yet built
+   * - DR-6
+     - Ordinary writes overwrite the replica weights
+     - A write raises the whole WWL, so the replica driver writes whatever
+       RDIN holds. Loading row 1 with RDIN at 1 turns its replica cell to +1,
+       and the next calibration, which expects -1 there, finds no code and
+       fails a healthy macro.
+     - moderate
+     - The replica write data is the inverse of the row address LSB inside
+       the macro, so a write of any row restores the known pattern. The RDIN
+       pin is removed (Sections 5.2 and 6).
+     - An 8x8 bench that writes the pattern, calibrates, loads every row with
+       arbitrary data and calibrates again. The codes must be found and must
+       repeat (planned).
+     - not yet built
+   * - DR-7
+     - CI would run Optuna again, and refine would undo fault (a)
+     - One Optuna trial costs about 30 s of single-thread ngspice, so the
+       5 minutes of the build hold about 20 trials on two cores. If fault (a)
+       is planted before refine, Optuna widens PG1 and PG2 again and the fault
+       goes uncaught.
+     - moderate
+     - Refine writes a committed sizes file that the later steps read. Fit,
+       equations, refine and sweep run on request (``make size``) and not in
+       CI, and fault (a) patches the committed sizes (Sections 7.1, 7.2 and
+       10.2).
+     - A CI log that times each make target, and the extracted netlist of the
+       fault (a) copy showing the shrunk PG1 and PG2 (planned).
+     - partly built: committed sizes and fault (a) on them; the timed CI log
+       and the extracted-netlist check are not yet built
+   * - DR-8
+     - The comparators alone take about 55 fJ
+     - An NMOS input pair sized for 6 sigma of offset inside half a 150 mV
+       margin comes out 1 to 1.5 um wide, and a StrongARM of that size
+       switches about 19 fF per read, or 27 fJ. With the other terms a -1
+       read costs an estimated 116 fJ per column against the stretch row of
+       100 fJ.
+     - moderate (stretch row)
+     - The energy split is rebuilt from the sized comparators. They use
+       minimum reset devices and a tail sized only for the decision time, and
+       the guard placement of the thresholds relaxes their offset budget
+       (Section 11.3).
+     - The 16x16 energy bench at tt with the comparators on a separate supply
+       source, compared once with a C V squared count of the extracted
+       comparator (planned).
+     - not yet built
+
+3. Cases from a second reading
+==============================
+
+A second reading of the plan found the five cases in the table below. None of
+them was simulated, and all concern parts that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 28 25 16 12
+
+   * - ID
+     - Case
+     - Failing case
+     - Rule
+     - Covered by
+     - Status
+   * - S-1
+     - Confirming stored codes skips the guards
+     - A die between tt and ss_cold whose replica reads only just decode with
+       the tt codes is accepted without margin. The 0 of a weaker data cell
+       then latches as +1.
+     - Stored codes are accepted only if the six replica reads still decode
+       with TSAE moved earlier by its guard, and then with TVH and TVL raised
+       by theirs. Otherwise the routine searches.
+     - A column-slice bench point between two corners (planned).
+     - not built yet, on the pending list
+   * - S-2
+     - Calibration after power-up reads replica cells that were never written
+     - A replica cell gets its weight only when its row is written. After
+       power-up about three dice in four hold a wrong replica state and report
+       no code.
+     - The routine first writes one even and one odd row through the pins,
+       and the datasheet states this.
+     - A bench that starts both replica cells in the wrong state (planned).
+     - not built yet, on the pending list
+   * - S-3
+     - Read and write of the same row in one cycle
+     - At ss and -40 C SAE fires about 2.5 ns after RWL, which in a 5 ns cycle
+       is after WWL rises. The read can then return neither the old nor the
+       new product.
+     - A read returns the old weight, and WWL stays low until the read is
+       latched.
+     - The pattern bench and the Verilog model, which both carry the case
+       (planned).
+     - not built yet, on the pending list
+   * - S-4
+     - The fourth write address bit is not exercised
+     - No bench writes the 16x16 or toggles WADDR[3], so a decoder that drops
+       that bit passes on every row.
+     - The full 16-row periphery is run at transistor level with a few
+       columns, writing a distinct word to each row through the pins and
+       reading all rows back.
+     - A 16-row write bench with the full row periphery (planned).
+     - not built yet, on the pending list
+   * - S-5
+     - The search reads a threshold before it has settled
+     - A 20 uA ladder with 1.5 pF of decoupling has a time constant of about
+       12 ns against cycles of 2.5 ns. The search reads each new TVH or TVL
+       code before the threshold settles, and the guard is lost.
+     - A trim settling time is specified from the ladder resistance and the
+       decoupling. The routine waits that long after each TVH or TVL change,
+       the datasheet states the time, and the simulated time of the bench is
+       budgeted for it.
+     - The calibration benches, with the wait in their simulated time
+       (planned).
+     - not built yet, on the pending list
+
+4. Findings while building the bitcell
+======================================
+
+Three findings came from the runs of the bitcell itself. They are listed in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 25 16 10
+
+   * - ID
+     - Finding
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - B-1
+     - An LP or LN edge couples into the storage node
+     - With RP on, the falling LP pulls Q down through the RP channel. A
+       50 ps edge moved Q by 83 mV on the extracted cell at tt, against the
+       60 mV read-disturb limit.
+     - PU was widened from 0.30 to 0.45 um, and the row encoder must drive
+       LP and LN with edges of 200 ps or slower. The disturb bench uses that
+       ramp.
+     - The read_disturb rows of tcim_cell. The edge of the encoder itself is
+       on the pending list with tcim_rowenc.
+     - partly built
+   * - B-2
+     - Mirrored rows put two VSS vias 40 nm apart
+     - The Metal2 strap that carries VSS over the read row landed on the rail
+       inside the cell, so the mirrored cell below placed its own via 40 nm
+       away, breaking V1.b and M2.b.
+     - The via is centred on the rail line, so that the two cells share it.
+     - DRC and LVS of tcim_bitcell_2x2 in tcim_cell.
+     - built
+   * - B-3
+     - The read port can't be drawn wider than 0.53 um
+     - Wider RP and RN lift the PMOS row into the VDD tap of the 3.78 um row.
+     - The generator refuses such sizes with a message. A longer channel
+       does not raise the row, and is the cure when the read stack needs
+       more margin.
+     - The layout tests just inside and just past the limit.
+     - built
+
+5. Bitcell
+==========
+
+The bitcell (tcim_bitcell) is the only block built so far. Its hold, write and
+read-disturb rows (hold_snm, write_trip and read_disturb) are run by the
+tcim_cell sign-off configuration on the extracted layout at five corners (tt,
+ss_cold, ff_hot, sf_cold and fs_hot) and over 8 mismatch samples at tt. The
+release form tcim_cell_full was run once outside CI, and its report gives the
+figures. tcim_bitcell_2x2, four cells abutted with the upper row mirrored, is
+checked by DRC and LVS beside the cell.
+
+Fault (a) shrinks PG1 and PG2 in the committed sizes until the write trip is
+missed. It must fail the write_trip row, and it does in both forms.
