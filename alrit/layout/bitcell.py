@@ -32,8 +32,6 @@ GATE_TO_PSD = 300           # pSD to an NFET gate, and around a PFET gate
 NWELL_ENCLOSURE = 310
 NWELL_TIE = 240
 SD_BELOW = 480              # lowest Activ of the bottom row, clear of the tap's pSD
-M2_AREA = 144_000           # nm2, also Metal3
-M1_AREA = 90_000
 PAD = (145, 160)            # Metal1 under a lone Via1, half sizes meeting the area rule
 STRAP = (100, 145)          # Metal2 of a vertical strap at a via
 
@@ -144,6 +142,8 @@ class Drawing:
     def __init__(self, name):
         self.design = Design(name=name, libname="alrit")
         self.count = 0
+        self.grid = PlacementGrid(name="nm", vgrid=OneDimGrid(name="x", scope=[0, 1], elements=[0]),
+                                  hgrid=OneDimGrid(name="y", scope=[0, 1], elements=[0]))
 
     def rect(self, layer, x0, y0, x1, y1):
         self.design.append(Rect(xy=[[min(x0, x1), min(y0, y1)], [max(x0, x1), max(y0, y1)]], layer=[layer, "drawing"]))
@@ -175,9 +175,7 @@ class Drawing:
         origin = [contact_x - shape.contacts[0], centre_y - shape.middle]
         instance = kit.template(shape.kind).generate(
             name=name, params={"kind": shape.kind, "w_um": shape.w_um, "l_um": shape.l_um})
-        grid = PlacementGrid(name="nm", vgrid=OneDimGrid(name="x", scope=[0, 1], elements=[0]),
-                             hgrid=OneDimGrid(name="y", scope=[0, 1], elements=[0]))
-        grid.place(instance, origin)
+        self.grid.place(instance, origin)
         self.design.append(instance)
         return origin
 
@@ -217,7 +215,7 @@ def draw(sizes):
     out.device("PU1", dev["PU"], x["p1"], y["pmos"])
     out.device("PU2", dev["PU"], x["p2"], y["pmos"])
 
-    def gate_x(name, shape, contact_x):
+    def gate_x(shape, contact_x):
         return contact_x - shape.contacts[0] + shape.gate_x
 
     def gate_bottom(shape, centre_y):
@@ -227,10 +225,10 @@ def draw(sizes):
         return centre_y - shape.middle + shape.gate[3]
 
     g = {
-        "pg1": gate_x("PG1", dev["PG"], x["c0"]), "pd1": gate_x("PD1", dev["PD"], x["c1"]),
-        "pd2": gate_x("PD2", dev["PD"], x["c2"]), "pg2": gate_x("PG2", dev["PG"], x["c3"]),
-        "rn": gate_x("RN", dev["RN"], x["n1"]), "rp": gate_x("RP", dev["RP"], x["n2"]),
-        "pu1": gate_x("PU1", dev["PU"], x["p1"]), "pu2": gate_x("PU2", dev["PU"], x["p2"]),
+        "pg1": gate_x(dev["PG"], x["c0"]), "pd1": gate_x(dev["PD"], x["c1"]),
+        "pd2": gate_x(dev["PD"], x["c2"]), "pg2": gate_x(dev["PG"], x["c3"]),
+        "rn": gate_x(dev["RN"], x["n1"]), "rp": gate_x(dev["RP"], x["n2"]),
+        "pu1": gate_x(dev["PU"], x["p1"]), "pu2": gate_x(dev["PU"], x["p2"]),
     }
 
     # Shared gates: RN, PD1 and PU1 on QB; RP, PD2 and PU2 on Q
