@@ -84,7 +84,7 @@ def plan(sizes):
     shift = width - right
     x["r1"] += shift
     x["r2"] += shift
-    x["rs_gate"] = x["r1"] + (rs.gate_x - rs.contacts[0])
+    x["rs_gate"] = rs.gate_at(x["r1"])
 
     # Read-port row
     read_height = max(dev["RN"].height, dev["RP"].height)
@@ -215,9 +215,6 @@ def draw(sizes):
     out.device("PU1", dev["PU"], x["p1"], y["pmos"])
     out.device("PU2", dev["PU"], x["p2"], y["pmos"])
 
-    def gate_x(shape, contact_x):
-        return contact_x - shape.contacts[0] + shape.gate_x
-
     def gate_bottom(shape, centre_y):
         return centre_y - shape.middle + shape.gate[1]
 
@@ -225,10 +222,10 @@ def draw(sizes):
         return centre_y - shape.middle + shape.gate[3]
 
     g = {
-        "pg1": gate_x(dev["PG"], x["c0"]), "pd1": gate_x(dev["PD"], x["c1"]),
-        "pd2": gate_x(dev["PD"], x["c2"]), "pg2": gate_x(dev["PG"], x["c3"]),
-        "rn": gate_x(dev["RN"], x["n1"]), "rp": gate_x(dev["RP"], x["n2"]),
-        "pu1": gate_x(dev["PU"], x["p1"]), "pu2": gate_x(dev["PU"], x["p2"]),
+        "pg1": dev["PG"].gate_at(x["c0"]), "pd1": dev["PD"].gate_at(x["c1"]),
+        "pd2": dev["PD"].gate_at(x["c2"]), "pg2": dev["PG"].gate_at(x["c3"]),
+        "rn": dev["RN"].gate_at(x["n1"]), "rp": dev["RP"].gate_at(x["n2"]),
+        "pu1": dev["PU"].gate_at(x["p1"]), "pu2": dev["PU"].gate_at(x["p2"]),
     }
 
     # Shared gates: RN, PD1 and PU1 on QB; RP, PD2 and PU2 on Q

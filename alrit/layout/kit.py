@@ -94,6 +94,10 @@ class Device:
     def gate_x(self):
         return (self.gate[0] + self.gate[2]) // 2
 
+    def gate_at(self, contact_x):
+        """Centre of the gate when the source contact column sits at contact_x."""
+        return contact_x - self.contacts[0] + self.gate_x
+
 
 def _boxes(cell, layer):
     region = db.Region(cell.begin_shapes_rec(layer))
