@@ -35,6 +35,11 @@ The project needs the following tools on the machine.
 | ngspice   | every bench                                                     |
 | IHP SG13G2 kit under `PDK_ROOT` | models, PCells and the rule decks           |
 
+alrit sets `PDK` to the kit of the specification for its own ngspice runs,
+whatever `PDK` the shell holds, and starts each run from the kit's
+`.spiceinit` in a run folder of its own, with one thread. The sign-off
+benches get their models from `signoff`.
+
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending`.
 
