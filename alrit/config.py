@@ -9,6 +9,8 @@ from pathlib import Path
 
 KITS = ("ihp-sg13g2",)
 DEVICES = ("pu", "pd", "pg", "rp", "rn", "rs")
+ROWENC_DEVICES = ("logic_n", "logic_p", "select_n", "select_p", "ramp_mid_p", "ramp_mid_n", "ramp_vss_p", "ramp_vss_n",
+                  "ramp_vdd_p", "ramp_vdd_n", "watch_p", "watch_n", "level_vdd", "level_mid", "level_vss")
 
 
 class ConfigError(Exception):
@@ -46,52 +48,126 @@ def number(table, key, path, low=None, high=None):
 class Size:
     w_um: float
     l_um: float
+    ng: int = 1
+
+    @property
+    def finger_um(self):
+        return self.w_um / self.ng
+
+
+def read_block(path, block, devices, fingers=False, widest=10.0):
+    """{device: Size} of one block's table in a sizes file."""
+    data = read_toml(path)
+    table = data.get(block)
+    if not isinstance(table, dict):
+        raise ConfigError(f"{path}: missing table [{block}]")
+    keys = {"w_um", "l_um", "ng"} if fingers else {"w_um", "l_um"}
+    sizes = {}
+    for device in devices:
+        entry = table.get(device)
+        if not isinstance(entry, dict):
+            raise ConfigError(f"{path}: missing table [{block}.{device}]")
+        where = f"{path} [{block}.{device}]"
+        if unknown := set(entry) - keys:
+            raise ConfigError(f"{where}: unknown key {sorted(unknown)[0]}")
+        width = number(entry, "w_um", where, 0.15, widest)
+        length = number(entry, "l_um", where, 0.13, 10.0)
+        count = 1
+        if fingers:
+            count = number(entry, "ng", where, 1, 200)
+            if count != int(count):
+                raise ConfigError(f"{where}: ng = {count} is not a whole number")
+            count = int(count)
+        for key, value in (("w_um", width), ("l_um", length), ("finger", width / count)):
+            if abs(value * 100 - round(value * 100)) > 1e-6:
+                what = f"a finger of {value:.4f} um" if key == "finger" else f"{key} = {value}"
+                raise ConfigError(f"{where}: {what} is not on the 10 nm grid")
+        if width / count < 0.15:
+            raise ConfigError(f"{where}: a finger of {width / count:.3f} um is narrower than 0.15 um")
+        sizes[device] = Size(width, length, count)
+    if unknown := set(table) - set(devices):
+        raise ConfigError(f"{path}: unknown device {sorted(unknown)[0]} in [{block}]")
+    return sizes
 
 
 def read_sizes(path):
     """{device: Size} of the bitcell, from a sizes file."""
-    data = read_toml(path)
-    cell = data.get("bitcell")
-    if not isinstance(cell, dict):
-        raise ConfigError(f"{path}: missing table [bitcell]")
-    sizes = {}
-    for device in DEVICES:
-        entry = cell.get(device)
-        if not isinstance(entry, dict):
-            raise ConfigError(f"{path}: missing table [bitcell.{device}]")
-        where = f"bitcell.{device}"
-        if unknown := set(entry) - {"w_um", "l_um"}:
-            raise ConfigError(f"{path} [{where}]: unknown key {sorted(unknown)[0]}")
-        width = number(entry, "w_um", f"{path} [{where}]", 0.15, 10.0)
-        length = number(entry, "l_um", f"{path} [{where}]", 0.13, 10.0)
-        for key, value in (("w_um", width), ("l_um", length)):
-            if abs(value * 100 - round(value * 100)) > 1e-6:
-                raise ConfigError(f"{path} [{where}]: {key} = {value} is not on the 10 nm grid")
-        sizes[device] = Size(width, length)
-    if unknown := set(cell) - set(DEVICES):
-        raise ConfigError(f"{path}: unknown device {sorted(unknown)[0]} in [bitcell]")
-    return sizes
+    return read_block(path, "bitcell", DEVICES)
+
+
+def read_rowenc(path):
+    """{device: Size} of the row encoder, fingers included."""
+    return read_block(path, "rowenc", ROWENC_DEVICES, fingers=True, widest=100.0)
 
 
 # ----------------------------------------------------------------------
 # Specification
 # ----------------------------------------------------------------------
 
+# Keys that the tools read: table, key, lowest, highest. A bound given as a
+# name is the value of that key in the same table.
+SPEC_KEYS = (
+    ("supply", "vdd_v",             0.9,   1.5),
+    ("read",   "vmid_min_v",        0.0,   1.2),
+    ("read",   "vmid_max_v",        "vmid_min_v", 1.2),
+    ("read",   "vmid_v",            "vmid_min_v", "vmid_max_v"),
+    ("read",   "vh_v",              "vmid_v", 1.2),
+    ("read",   "vl_v",              0.0,   "vmid_v"),
+    ("read",   "sense_ns",          0.1,   20.0),
+    ("read",   "sense_slow_ns",     "sense_ns", 20.0),
+    ("read",   "sense_margin_mv",   0.0,   500.0),
+    ("read",   "weak_sigma",        0.0,   8.0),
+    ("read",   "edge_ps",           1.0,   1000.0),
+    ("read",   "line_ramp_ps",      1.0,   2000.0),
+    ("column", "rows",              1,     256),
+    ("column", "rbl_wire_ff",       0.0,   100.0),
+    ("column", "select_drain_ff",   0.0,   100.0),
+    ("column", "precharge_w_um",    0.15,  10.0),
+    ("column", "comparator_ff",     0.0,   100.0),
+    ("row",    "columns",           1,     256),
+    ("row",    "lp_rise_max_mv",    0.0,   200.0),
+    ("row",    "path_max_ohm",      1.0,   10000.0),
+    ("row",    "line_ohm_per_cell", 0.0,   100.0),
+    ("row",    "encoder_ohm",       0.0,   "path_max_ohm"),
+    ("vmid",   "r_out_ohm",         0.0,   100000.0),
+    ("vmid",   "c_pf",              0.0,   1000.0),
+    ("cell",   "height_um",         1.0,   20.0),
+)
+WHOLE = {("column", "rows"), ("row", "columns")}
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
 def read_spec(path):
-    """The specification as a dict, with the keys that the build uses checked."""
+    """The specification as a dict, with the keys that the tools use checked."""
     data = read_toml(path)
     kit = data.get("kit")
     if kit not in KITS:
         raise ConfigError(f"{path}: kit {kit!r} is not on this machine; known: {', '.join(KITS)}")
     if not Path(os.environ.get("PDK_ROOT", "/nonexistent"), kit).is_dir():
         raise ConfigError(f"{path}: kit {kit} not found under PDK_ROOT")
-    for table in ("supply", "read", "cell", "limits"):
+    for table in ("supply", "read", "column", "row", "vmid", "cell", "limits"):
         if not isinstance(data.get(table), dict):
             raise ConfigError(f"{path}: missing table [{table}]")
-    number(data["supply"], "vdd_v", f"{path} [supply]", 0.9, 1.5)
-    read = data["read"]
-    low = number(read, "vmid_min_v", f"{path} [read]", 0.0, 1.2)
-    high = number(read, "vmid_max_v", f"{path} [read]", low, 1.2)
-    number(read, "vmid_v", f"{path} [read]", low, high)
-    number(data["cell"], "height_um", f"{path} [cell]", 1.0, 20.0)
+
+    for table, key, low, high in SPEC_KEYS:
+        values = data[table]
+        bounds = [number(values, bound, f"{path} [{table}]") if isinstance(bound, str) else bound for bound in (low, high)]
+        value = number(values, key, f"{path} [{table}]", *bounds)
+        if (table, key) in WHOLE and value != int(value):
+            raise ConfigError(f"{path} [{table}]: {key} = {value} is not a whole number")
+
+    # Corners
+    corners = data.get("corner")
+    if not isinstance(corners, list) or not corners:
+        raise ConfigError(f"{path}: missing [[corner]] entries")
+    for index, corner in enumerate(corners, 1):
+        where = f"{path} [[corner]] {index}"
+        if not isinstance(corner.get("name"), str):
+            raise ConfigError(f"{where}: missing key name")
+        if corner.get("process") not in PROCESSES:
+            raise ConfigError(f"{where}: process {corner.get('process')!r} is not one of {', '.join(PROCESSES)}")
+        number(corner, "temp_c", where, -55, 150)
+    names = [corner["name"] for corner in corners]
+    if data["row"].get("rise_corner") not in names:
+        raise ConfigError(f"{path} [row]: rise_corner {data['row'].get('rise_corner')!r} is not a corner of the file")
     return data

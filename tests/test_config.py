@@ -8,7 +8,8 @@ import tomllib
 import pytest
 
 from alrit import ROOT
-from alrit.config import DEVICES, ConfigError, Size, read_sizes, read_spec
+from alrit.config import (DEVICES, ROWENC_DEVICES, SPEC_KEYS, WHOLE, ConfigError, Size, read_rowenc,
+                          read_sizes, read_spec)
 
 SIZES = ROOT / "sizes/tcim.toml"
 SPEC = ROOT / "specs/tcim.toml"
@@ -362,3 +363,167 @@ def test_pdk_root_unset_fails(tmp_path, monkeypatch):
 
     assert_names(error, path, "PDK_ROOT")
 
+
+
+# ----------------------------------------------------------------------
+# Every limited key of the specification, just inside and just past
+# ----------------------------------------------------------------------
+
+def _bound(data, table, bound):
+    return data[table][bound] if isinstance(bound, str) else bound
+
+
+def _past_cases():
+    data = committed(SPEC)
+    cases = []
+    for table, key, low, high in SPEC_KEYS:
+        step = 1 if (table, key) in WHOLE else 0.001
+        cases.append((table, key, _bound(data, table, low) - step))
+        cases.append((table, key, _bound(data, table, high) + step))
+    return cases
+
+
+@pytest.mark.parametrize("table, key, value", _past_cases())
+def test_spec_key_just_past_limit_fails(tmp_path, table, key, value):
+    path = spec_with(tmp_path, table, key, value)
+
+    with pytest.raises(ConfigError) as error:
+        read_spec(path)
+
+    assert_names(error, path, key)
+
+
+@pytest.mark.parametrize("table, key", [(table, key) for table, key, _, _ in SPEC_KEYS])
+def test_spec_key_missing_fails(tmp_path, table, key):
+    data = committed(SPEC)
+    del data[table][key]
+    path = written(tmp_path, data)
+
+    with pytest.raises(ConfigError) as error:
+        read_spec(path)
+
+    assert_names(error, path, key)
+
+
+@pytest.mark.parametrize("table, key", sorted(WHOLE))
+def test_spec_count_must_be_whole(tmp_path, table, key):
+    path = spec_with(tmp_path, table, key, committed(SPEC)[table][key] + 0.5)
+
+    with pytest.raises(ConfigError) as error:
+        read_spec(path)
+
+    assert_names(error, path, key)
+
+
+@pytest.mark.parametrize("table", ["column", "row", "vmid"])
+def test_new_spec_table_missing_fails(tmp_path, table):
+    data = committed(SPEC)
+    del data[table]
+    path = written(tmp_path, data)
+
+    with pytest.raises(ConfigError) as error:
+        read_spec(path)
+
+    assert_names(error, path, f"[{table}]")
+
+
+def test_corner_of_unknown_process_fails(tmp_path):
+    data = committed(SPEC)
+    data["corner"][1]["process"] = "xx"
+    path = written(tmp_path, data)
+
+    with pytest.raises(ConfigError) as error:
+        read_spec(path)
+
+    assert_names(error, path, "process")
+
+
+@pytest.mark.parametrize("value", [-55.1, 150.1])
+def test_corner_temperature_just_past_range_fails(tmp_path, value):
+    data = committed(SPEC)
+    data["corner"][0]["temp_c"] = value
+    path = written(tmp_path, data)
+
+    with pytest.raises(ConfigError) as error:
+        read_spec(path)
+
+    assert_names(error, path, "temp_c")
+
+
+def test_rise_corner_must_be_listed(tmp_path):
+    path = spec_with(tmp_path, "row", "rise_corner", "nocorner")
+
+    with pytest.raises(ConfigError) as error:
+        read_spec(path)
+
+    assert_names(error, path, "rise_corner")
+
+
+# ----------------------------------------------------------------------
+# Row encoder sizes
+# ----------------------------------------------------------------------
+
+def encoder_with(folder, device, key, value):
+    data = committed(SIZES)
+    data["rowenc"][device][key] = value
+    return written(folder, data)
+
+
+def test_committed_encoder_sizes_read():
+    sizes = read_rowenc(SIZES)
+    data = committed(SIZES)["rowenc"]
+
+    assert set(sizes) == set(ROWENC_DEVICES)
+    for device in ROWENC_DEVICES:
+        assert sizes[device] == Size(data[device]["w_um"], data[device]["l_um"], data[device]["ng"])
+
+
+@pytest.mark.parametrize("key, value", [("w_um", 100.01), ("w_um", 0.14), ("l_um", 0.12), ("ng", 0), ("ng", 201)])
+def test_encoder_size_just_past_limit_fails(tmp_path, key, value):
+    path = encoder_with(tmp_path, "level_mid", key, value)
+
+    with pytest.raises(ConfigError) as error:
+        read_rowenc(path)
+
+    assert_names(error, path, key)
+
+
+def test_encoder_fingers_must_be_whole(tmp_path):
+    path = encoder_with(tmp_path, "level_mid", "ng", 32.5)
+
+    with pytest.raises(ConfigError) as error:
+        read_rowenc(path)
+
+    assert_names(error, path, "ng")
+
+
+def test_encoder_finger_off_grid_fails(tmp_path):
+    path = encoder_with(tmp_path, "level_mid", "ng", 31)
+
+    with pytest.raises(ConfigError) as error:
+        read_rowenc(path)
+
+    assert_names(error, path, "level_mid")
+    assert "10 nm grid" in str(error.value)
+
+
+def test_encoder_finger_too_narrow_fails(tmp_path):
+    data = committed(SIZES)
+    data["rowenc"]["logic_n"].update(w_um=0.3, ng=3)
+    path = written(tmp_path, data)
+
+    with pytest.raises(ConfigError) as error:
+        read_rowenc(path)
+
+    assert_names(error, path, "logic_n")
+
+
+def test_encoder_missing_fingers_fails(tmp_path):
+    data = committed(SIZES)
+    del data["rowenc"]["level_vss"]["ng"]
+    path = written(tmp_path, data)
+
+    with pytest.raises(ConfigError) as error:
+        read_rowenc(path)
+
+    assert_names(error, path, "ng")
