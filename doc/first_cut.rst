@@ -54,10 +54,30 @@ from below, and the sizes were set by the bench.
 4. Read port
 ============
 
-RP, RN and RS were set to 0.50/0.13 um, within the 0.53 um that the cell row
-holds above them. Their sizing for the current of a stack 4 sigma weak
-belongs to the row-encoder work and is not done here. A longer channel can
-be drawn without a taller row.
+RP, RN and RS are sized by the equations step of alrit (``alrit firstcut``,
+alrit/equations.py). Each device is modelled by an alpha-power saturation
+current with channel-length modulation, joined to its linear-region
+conductance by a tanh knee, with the threshold rise of a lifted source. The
+fits come from short ngspice sweeps of one finger of the kit device at each
+corner of the specification and are cached under build/fit. A 0 read is
+integrated on C_RBL, which holds the select-device drains and wiring of 16
+rows, the precharge drain and two comparator inputs (23 fF at ss_cold for
+0.43 um devices), with the row line at VMID plus the allowed 20 mV rise.
+
+Two conditions set the width. The nominal stack must bring RBL 50 mV below VH
+within the nominal sense time of 1.2 ns, and a stack 4 sigma weak must do so
+within the 2.5 ns sense time of the slow corner in the read-access split. The
+weak stack is the point along the gradient of RBL at which the independent
+threshold and drive deviations of RS and RP, taken from the kit's mismatch
+card (3.9 mV um and 0.5 % um), add up to 4 sigma. At L = 0.13 um the nominal
+condition at ss_cold is the binding one, and the equations give 0.43 um.
+
+The committed devices are 0.50 um wide, the most that the cell row holds
+above them is 0.53 um, and the remainder is kept for the row's own current,
+which lifts LP and the VMID node in a read of a whole row. The tests hold the
+committed widths at or above the equations' result, and compare the predicted
+discharge of a nominal and of a 4 sigma weak stack with ngspice runs of the
+same stacks (within 20 % of the swing).
 
 5. Read-disturb edge
 ====================
@@ -67,3 +87,42 @@ disturb bench at tt on the extracted cell, run by hand with the ramp changed,
 the storage node moved by 83 mV with 50 ps edges and by 33 mV with 200 ps.
 The row encoder must therefore drive LP and LN with edges of 200 ps or
 slower, and the disturb bench uses that ramp.
+
+6. Row encoder
+==============
+
+The encoder passes each level to each line by one device: a PMOS to VDD and
+NMOS devices to VMID and VSS. A read of a 0 with every cell of a row at +1
+puts the whole row's current on LP, 130 uA at ss_cold by the equations for
+17 cells at the start of the read, so the path from the VMID node to the far
+cell must stay under 150 ohm to hold the rise of LP within 20 mV. The VMID
+device has only 0.8 V of gate drive and a source lifted by VMID, so it is the
+widest. The equations give the fingers of each level device at the worst
+corner of the specification, after the row line (17 cells at 2 ohm, taken at
+half its length for a current spread along it) and 10 ohm of encoder wiring.
+They are listed in the table below with the committed sizes.
+
+===========  ====================  ===================  =============
+Device       Equations             Committed            Worst corner
+===========  ====================  ===================  =============
+VMID, NMOS   19 x 1.25 um          32 x 1.25 um         ss_cold
+VSS, NMOS    6 x 1.25 um           12 x 1.25 um         fs_hot
+VDD, PMOS    23 x 0.80 um          24 x 0.80 um         fs_hot
+===========  ====================  ===================  =============
+
+The VMID device was widened beyond the equations because the equations take
+the rise at 20 mV, the limit itself, while the committed devices keep it near
+14 mV on the schematic. The VSS device keeps the width at which its ramp
+driver was tuned. The tests compare the predicted resistance of the VMID
+device and the predicted row current and LP rise with ngspice runs of the same
+devices and row.
+
+Each level device turns on slowly and off quickly, so that LP and LN follow a
+ramp and no two levels drive a line at once. The gates of the NMOS devices
+are driven by inverters with a weak pull-up, and those of the PMOS devices by
+NAND gates whose series pull-down has 1.4 um channels. The drivers were sized
+by runs of the encoder on rows of 9 and 17 cells over the corners, for a
+fastest edge above 200 ps on the lighter row at ff_hot and ff_cold. The
+slowest line then settles within 1.8 ns of SEL at ss_cold, which the 2.0 ns
+from SEL to RWL of the benches holds. The edge bench of sign-off measures the
+edges on the extracted encoder and rows.
