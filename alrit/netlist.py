@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import ROOT
+from . import ROOT, rowenc as encoder
 
 
 def um(value):
@@ -29,3 +29,16 @@ def bitcell(sizes, out, sizes_path="sizes/tcim.toml"):
 
 def array(out, rows, columns, ports):
     return render("tcim_bitcell_array.spice.j2", out, name=f"tcim_bitcell_{rows}x{columns}", rows=rows, columns=columns, ports=ports)
+
+
+def rowenc(sizes, out, sizes_path="sizes/tcim.toml"):
+    return render("tcim_rowenc.spice.j2", out, sizes_path=sizes_path, sizes=sizes,
+                  devices=encoder.DEVICES, ports=encoder.PORTS)
+
+
+def rowslice(out, rows, columns, ports):
+    """Encoder rows with their bitcells; each encoder's select and row lines take the row's number."""
+    numbered = ("SEL", "LP", "LN")
+    encoders = [[f"{port}{row}" if port in numbered else port for port in encoder.PORTS] for row in range(rows)]
+    return render("tcim_rowslice.spice.j2", out, name="tcim_rowslice", rows=rows, columns=columns, ports=ports,
+                  encoders=encoders)

@@ -6,12 +6,16 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Instance, Pin
 
 from . import bitcell
+from .draw import HEIGHT, RAIL, SITE
 
 
-def draw(sizes, rows=2, columns=2):
-    """An array of tcim_bitcell with every other row mirrored onto the shared rail, and the bitcell."""
+def draw(sizes, rows=2, columns=2, driven=False):
+    """An array of tcim_bitcell with every other row mirrored onto the shared rail, and the bitcell.
+
+    driven puts the ports of the row lines at the left end, where a driver abuts, so that the
+    extracted netlist keeps the resistance along them."""
     cell, plan = bitcell.draw(sizes)
-    width, height = plan.width, bitcell.HEIGHT
+    width, height = plan.width, HEIGHT
     design = Design(name=f"tcim_bitcell_{rows}x{columns}", libname="alrit")
     for row in range(rows):
         for column in range(columns):
@@ -24,11 +28,12 @@ def draw(sizes, rows=2, columns=2):
         design.append(Pin(xy=[[x0, y0], [x1, y1]], layer=[layer, "pin"], netname=net, name=f"{net}_{len(design.pins)}"))
 
     # Row lines on Metal3, mirrored in odd rows
+    length = SITE if driven else columns * width
     for row in range(rows):
         for net in ("LN", "LP", "RWL", "WWL"):
             track = plan.y[net.lower()]
             centre = (row + 1) * height - track if row % 2 else row * height + track
-            pin("Metal3", f"{net}{row}", 0, centre - 100, columns * width, centre + 100)
+            pin("Metal3", f"{net}{row}", 0, centre - 100, length, centre + 100)
 
     # Bitlines on Metal4 through every row
     for column in range(columns):
@@ -38,7 +43,7 @@ def draw(sizes, rows=2, columns=2):
 
     # Rails: VSS at even multiples of the row height, VDD at odd ones
     for level in range(rows + 1):
-        pin("Metal1", "VDD" if level % 2 else "VSS", 0, level * height - bitcell.RAIL, columns * width, level * height + bitcell.RAIL)
+        pin("Metal1", "VDD" if level % 2 else "VSS", 0, level * height - RAIL, columns * width, level * height + RAIL)
     return design, cell
 
 

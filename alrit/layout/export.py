@@ -35,7 +35,8 @@ def to_cell(design, layout, cells=None):
             x, y = map(int, instance.xy)
             cell.insert(db.CellInstArray(master.cell_index(), db.Trans(TRANSFORMS[instance.transform], x, y)))
             continue
-        master = layout.create_cell(instance.cellname, instance.libname, kit.parameters(params["kind"], params["w_um"], params["l_um"]))
+        values = kit.parameters(params["kind"], params["w_um"], params["l_um"], params.get("ng", 1))
+        master = layout.create_cell(instance.cellname, instance.libname, values)
         if master is None:
             raise kit.KitError(f"PCell {instance.cellname} could not be drawn for {params}")
         x, y = map(int, instance.xy)

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# kit.py  SG13G2 layers and the kit's SG13_dev PCells
+# kit.py  SG13G2 layers, SG13_dev PCells and device extraction
 # ----------------------------------------------------------------------
 
 import functools
@@ -58,8 +58,8 @@ def library():
     return found
 
 
-def parameters(kind, w_um, l_um):
-    return {"w": f"{w_um:.3f}u", "l": f"{l_um:.3f}u", "ng": "1"}
+def parameters(kind, w_um, l_um, ng=1):
+    return {"w": f"{w_um:.3f}u", "l": f"{l_um:.3f}u", "ng": str(ng)}
 
 
 # ----------------------------------------------------------------------
@@ -68,19 +68,26 @@ def parameters(kind, w_um, l_um):
 
 @dataclass(frozen=True)
 class Device:
-    """Geometry of one single-gate PCell in nm, relative to its origin."""
+    """Geometry of one PCell in nm, relative to its origin; w_um is the total over ng fingers."""
 
     kind: str
     w_um: float
     l_um: float
     activ: tuple      # x0, y0, x1, y1 of the Activ extent
-    gate: tuple       # the GatPoly shape
-    contacts: tuple   # x centres of the source and drain contact columns
-    metal: tuple      # Metal1 boxes over the source and drain
+    gate: tuple       # the GatPoly shape of the first finger
+    contacts: tuple   # x centres of the contact columns, source first
+    metal: tuple      # Metal1 boxes over the contact columns
+    ng: int = 1
+    gates: tuple = ()
 
     @property
     def span(self):
         return self.contacts[1] - self.contacts[0]
+
+    @property
+    def extent(self):
+        """From the first contact column to the last."""
+        return self.contacts[-1] - self.contacts[0]
 
     @property
     def middle(self):
@@ -106,39 +113,45 @@ def _boxes(cell, layer):
 
 
 @functools.cache
-def device(kind, w_um, l_um):
+def device(kind, w_um, l_um, ng=1):
     """Draw the PCell once in a scratch layout and read its geometry."""
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     library()
-    cell = layout.create_cell(kind, CELL_LIBRARY, parameters(kind, w_um, l_um))
+    cell = layout.create_cell(kind, CELL_LIBRARY, parameters(kind, w_um, l_um, ng))
+    what = f"PCell {kind} w={w_um} l={l_um} ng={ng}"
     if cell is None:
-        raise KitError(f"PCell {kind} did not draw for w={w_um} l={l_um}")
+        raise KitError(f"{what} did not draw")
     index = {name: layout.layer(*LAYERS[name]) for name in ("Activ", "GatPoly", "Cont", "Metal1")}
     activ = db.Region(cell.begin_shapes_rec(index["Activ"])).merged().bbox()
     gates = _boxes(cell, index["GatPoly"])
     contacts = _boxes(cell, index["Cont"])
-    if len(gates) != 1 or not contacts:
-        raise KitError(f"PCell {kind} w={w_um} l={l_um} has {len(gates)} gates and {len(contacts)} contacts")
+    if len(gates) != ng or not contacts:
+        raise KitError(f"{what} has {len(gates)} gates and {len(contacts)} contacts")
     columns = sorted({(box[0] + box[2]) // 2 for box in contacts})
-    if len(columns) != 2:
-        raise KitError(f"PCell {kind} w={w_um} l={l_um} has contacts in {len(columns)} columns")
-    metal = [box for box in _boxes(cell, index["Metal1"]) if box[0] <= columns[0] <= box[2] or box[0] <= columns[1] <= box[2]]
-    return Device(kind, w_um, l_um, (activ.left, activ.bottom, activ.right, activ.top), gates[0], tuple(columns), tuple(metal))
+    if len(columns) != ng + 1:
+        raise KitError(f"{what} has contacts in {len(columns)} columns")
+    metal = [box for box in _boxes(cell, index["Metal1"]) if any(box[0] <= column <= box[2] for column in columns)]
+    return Device(kind, w_um, l_um, (activ.left, activ.bottom, activ.right, activ.top), gates[0], tuple(columns),
+                  tuple(metal), ng, tuple(gates))
 
 
 # ----------------------------------------------------------------------
 # laygo2 templates
 # ----------------------------------------------------------------------
 
+def _shape(params):
+    return device(params["kind"], params["w_um"], params["l_um"], params.get("ng", 1))
+
+
 def _bbox(params):
-    shape = device(params["kind"], params["w_um"], params["l_um"])
+    shape = _shape(params)
     return np.array([[shape.activ[0], shape.activ[1]], [shape.activ[2], shape.activ[3]]])
 
 
 def _pins(params):
-    shape = device(params["kind"], params["w_um"], params["l_um"])
+    shape = _shape(params)
     pins = {}
     for name, box in zip(("S", "D"), shape.metal):
         pins[name] = Pin(xy=[[box[0], box[1]], [box[2], box[3]]], layer=["Metal1", "pin"], netname=name)
@@ -151,3 +164,52 @@ def _pins(params):
 def template(kind):
     """laygo2 template of a kit transistor, sized by its parameters."""
     return ParameterizedInstanceTemplate(libname=CELL_LIBRARY, cellname=kind, bbox_func=_bbox, pins_func=_pins)
+
+
+# ----------------------------------------------------------------------
+# Extraction
+# ----------------------------------------------------------------------
+
+STACK = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
+
+
+def extract(cell):
+    """Transistors and nets of a flat cell, found from its drawn layers alone as the kit's LVS deck
+    finds them: nmos and pmos with terminals S, G, D and B, nets named by the labels on the metals."""
+    layout = cell.layout()
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+    def layer(name):
+        index = layout.find_layer(*LAYERS[name])
+        return l2n.make_layer(name) if index is None else l2n.make_layer(index, name)
+
+    activ, poly, select, well = (layer(name) for name in ("Activ", "GatPoly", "pSD", "NWell"))
+    stack = [layer(name) for name in STACK]
+    substrate = l2n.make_layer("substrate")
+    substrate.insert(cell.bbox().enlarged(1000, 1000))
+    substrate = substrate - well
+
+    # Transistors
+    n_activ, p_activ = activ - select, activ & select
+    n_gate, p_gate = n_activ & poly, p_activ & poly
+    n_diffusion = (n_activ - well).interacting(n_gate) - n_gate
+    p_diffusion = (p_activ & well).interacting(p_gate) - p_gate
+    n_tie, p_tie = (n_activ & well) - poly, (p_activ - well) - poly
+    for kind, diffusion, gate, bulk in (("nmos", n_diffusion, n_gate, substrate), ("pmos", p_diffusion, p_gate, well)):
+        l2n.extract_devices(db.DeviceExtractorMOS4Transistor(kind), {"SD": diffusion, "G": gate, "P": poly, "W": bulk})
+
+    # Conductors and labels
+    for conductor in [poly, well, substrate, n_diffusion, p_diffusion, n_tie, p_tie] + stack:
+        l2n.connect(conductor)
+    for lower in (poly, n_diffusion, p_diffusion, n_tie, p_tie):
+        l2n.connect(lower, stack[0])
+    l2n.connect(well, n_tie)
+    l2n.connect(substrate, p_tie)
+    for lower, upper in zip(stack, stack[1:]):
+        l2n.connect(lower, upper)
+    for name, metal in zip(STACK[1::2], stack[1::2]):
+        index = layout.find_layer(LAYERS[name][0], LABEL)
+        if index is not None:
+            l2n.connect(metal, l2n.make_text_layer(index, f"{name} label"))
+    l2n.extract_netlist()
+    return l2n
