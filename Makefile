@@ -29,8 +29,14 @@ venv: $(BIN)/alrit
 # Netlists and layouts from the committed sizes
 # ----------------------------------------------------------------------
 
-cells: venv
+SOURCES := $(SPEC) $(SIZES) $(wildcard alrit/*.py alrit/layout/*.py templates/*.j2 templates/benches/*.j2)
+
+build/cells.stamp: $(SOURCES) $(BIN)/alrit
 	$(BIN)/alrit build --spec $(SPEC) --sizes $(SIZES)
+	@mkdir -p build
+	touch $@
+
+cells: venv build/cells.stamp
 
 # ----------------------------------------------------------------------
 # Tests and sign-off

@@ -72,10 +72,15 @@ serious first. Sections cited are those of the architecture.
        LP rises by less than 20 mV. Each level is passed to each line by one
        wide NMOS. VMID carries at least 6.5 pF besides the regulator, and both
        are sized in the equations (Sections 3.1, 3.3 and 7.2).
-     - A row bench at ss_cold with 17 extracted cells on the extracted
-       tcim_rowenc and regulator, with all +1 and checkerboard weights and the
-       inputs +0 and -0, printing LP and each RBL at SAE (planned).
-     - not yet built
+     - The row-current bench (``rowcurrent``) at ss_cold: 17 extracted cells
+       on one row of the extracted tcim_rowenc, with all +1 and checkerboard
+       weights and the inputs +0 and -0, printing LP, LN, VMID and every RBL
+       at the sense time, and the project's row ``lp_rise`` (below 20 mV) in
+       tcim_cell. The equations' row current and LP rise are compared with
+       ngspice in tests/test_equations.py. VMID comes from a source with the
+       regulator's budgeted output resistance until the regulator is drawn.
+     - partly built: encoder path and its bench; the regulator is not yet
+       built
    * - DR-3
      - Read-stack mismatch is larger than the calibration guard
      - The kit mismatch card gives 14 to 20 mV of threshold sigma for RS and
@@ -93,8 +98,11 @@ serious first. Sections cited are those of the architecture.
        tcim_macro_full).
      - A column slice with one RS shifted by +70 mV, and the 40-sample decode
        at ss_cold and sf_cold printing the margin of each column to VH at SAE
-       (planned).
-     - not yet built
+       (planned). The sizing of the stack for 4 sigma is in the equations
+       step, and tests/test_equations.py holds the committed widths at or
+       above it and compares the weak stack with an ngspice run of its shifts.
+     - partly built: the stack sizing; the column slice and the 40-sample
+       decode are not yet built
    * - DR-4
      - Codes found on the 8x8 do not carry over to the 16x16
      - RBL grows from about 19 fF to about 26 fF and each row line serves 17
@@ -239,7 +247,77 @@ them was simulated, and all concern parts that are not built yet.
        (planned).
      - not built yet, on the pending list
 
-4. Findings while building the bitcell
+4. Cases from a reading of the changed plan
+===========================================
+
+The fixes of S-1 to S-5 and the edge-rate rule were read once more, by hand
+calculation, and five cases held. They are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 28 25 16 12
+
+   * - ID
+     - Case
+     - Failing case
+     - Rule
+     - Covered by
+     - Status
+   * - C-1
+     - A write-only cycle never writes
+     - With WE high and RE low no RWL rises, so a WWL that waits for the
+       read's latch is never enabled. Weight loads and calibration writes are
+       such cycles.
+     - With RE low a write timer started by CLK and WE enables WWL, and the
+       outputs keep their last values.
+     - Write-only, read-only and same-row cycles in the pattern bench and the
+       Verilog model's test (planned).
+     - not built yet, on the pending list
+   * - C-2
+     - The edge-rate rule and the 150 ohm path cannot both come from one
+       device
+     - A level device of 150 ohm on a line of about 50 fF switches in about
+       12 ps at ff, far faster than the 50 ps edge that moved Q by 83 mV.
+     - Each level device keeps its low resistance once on, and its gate is
+       ramped by a slow driver, so the line follows the ramp. The edge is
+       checked at the fast corners with both row loads.
+     - The edge bench (``edge``) on the extracted tcim_rowenc driving the
+       extracted rows of 9 and 17 cells, with the project's rows
+       ``line_edge`` (200 ps or slower) and ``line_edge_disturb`` at every
+       corner of tcim_cell and of tcim_cell_full, and the row-current bench
+       for the LP rise at ss_cold.
+     - built
+   * - C-3
+     - The CI budget did not add up
+     - Six array runs of 120 ns at 6.6 s per ns, a cycle too short for a read
+       and a write at ss_cold, and under-counted 16-row and 16x16 runs came
+       to 80 to 90 minutes against 60.
+     - The cycle of each corner comes from the ss_cold sequence and the
+       budget is rebuilt from the measured cost per simulated ns.
+     - CI timed on two cores at each landing that adds CI work, and the cost
+       per ns measured by the first macro issue (planned).
+     - partly built: CI is timed at each landing
+   * - C-4
+     - Guard reads on the stored edges make half the samples search
+     - Stored codes one guard from the edges of the die that produced them
+       put the guard reads on those edges, so about half the Monte Carlo
+       samples fail one and search.
+     - The stored codes carry one code of slack beyond each guard.
+     - The calibration rows of the short form, where no sample may search
+       (planned).
+     - not built yet, on the pending list
+   * - C-5
+     - Settling met by cutting the decoupling below the kickback rule
+     - 17 comparators of about 1 fC each move 0.5 pF by about 30 mV, so the
+       decoupling must be 1.1 to 1.4 pF, and a 2 ns time constant then needs
+       a string of 90 to 120 uA.
+     - The decoupling is sized from the extracted kickback first; where the
+       settling then needs more than about 40 uA, the reference inputs are
+       isolated or the wait is lengthened.
+     - The kickback and settle benches of the ladder (planned).
+     - not built yet, on the pending list
+
+5. Findings while building the bitcell
 ======================================
 
 Three findings came from the runs of the bitcell itself. They are listed in
@@ -283,7 +361,7 @@ the table below.
      - The layout tests just inside and just past the limit.
      - built
 
-5. Bitcell
+6. Bitcell
 ==========
 
 The bitcell (tcim_bitcell) is the only block built so far. Its hold, write and

@@ -16,14 +16,33 @@ The two set-up commands on a fresh machine are listed in the table below.
 Sign-off runs with `make signoff`, which builds from source and runs
 `signoff run` on every CI configuration (today `signoff/tcim_cell.toml`).
 `make signoff-full` runs the release form `signoff/tcim_cell_full.toml`,
-which CI does not run.
+which CI does not run. `alrit firstcut` prints the sizes that the equations
+give for the read port and the encoder's level devices beside the committed
+ones; it runs short ngspice fits and caches them under `build/fit`.
 
 ## 2. Design
 
 alrit sizes and generates a ternary-weight compute-in-memory SRAM on IHP
-SG13G2. The first block is tcim_bitcell, a 9T cell with a 6T write block and
-a pass-transistor XNOR read port, carried from the committed sizes through
-netlist, layout, extraction and sign-off.
+SG13G2. Two blocks are built so far, each carried from the committed sizes
+through netlist, layout, extraction and sign-off. tcim_bitcell is a 9T cell
+with a 6T write block and a pass-transistor XNOR read port. tcim_rowenc, one
+per array row, drives the cell row's LP and LN to VDD, VMID or VSS from the
+ternary input A, B and parks both at VDD when its row is not selected.
+
+The encoder decodes A and B with pass gates controlled by A, A_bar, B and
+B_bar, gates the result with SEL, and passes each level to each line through
+one wide device. The level devices keep the path from VMID to the far cell of
+a 17-cell row under 150 ohm, and their gates are ramped by slow drivers, so
+that LP and LN switch no faster than 200 ps while every device turns off
+before the next one turns on. Its levels are given in the table below.
+
+| SEL | A | B | Input | LP   | LN   |
+|-----|---|---|-------|------|------|
+| 0   | x | x | none  | VDD  | VDD  |
+| 1   | 0 | 0 | -1    | VSS  | VDD  |
+| 1   | 0 | 1 | -0    | VMID | VMID |
+| 1   | 1 | 0 | +0    | VMID | VMID |
+| 1   | 1 | 1 | +1    | VDD  | VSS  |
 
 ## 3. Tools
 
@@ -72,16 +91,51 @@ under the rails. Its ports are listed in the table below.
 tcim_bitcell_2x2 abuts four cells with the upper row mirrored and is signed
 off beside the cell, so that the edges and shared rails are checked.
 
-## 6. Repository
+tcim_rowenc is a row of the same height, 67.68 um wide, that abuts the cell
+row on its left. Its ports are listed in the table below. The Metal3 tracks
+of the cell's RWL and WWL are left free over the whole encoder, so that the
+word lines can be routed over it.
+
+| Port      | Layer  | Direction                                   |
+|-----------|--------|---------------------------------------------|
+| A, B      | Metal4 | vertical, full height, shared by all rows   |
+| VMID      | Metal4 | vertical plate, full height                 |
+| SEL       | Metal2 | at the left edge                            |
+| LP, LN    | Metal3 | at the right edge, on the cell's tracks     |
+| VDD, VSS  | Metal1 | rails                                       |
+
+tcim_rowslice abuts two encoder rows, the upper mirrored, each with two
+cells, to check the junction of encoder and array. tcim_bitcell_1x9 and
+tcim_bitcell_1x17 are the rows of the 8x8 and 16x16, with their row-line
+ports at the driven end so that the extraction keeps the line resistance.
+They load the encoder in the edge bench.
+
+## 6. Benches
+
+The benches are listed in the table below. truth, edge and rowcurrent are
+rendered from `specs/tcim.toml` by `alrit build`; the others are written by
+hand. Until the regulator exists, VMID in the encoder benches is a source
+with the output resistance budgeted for it (100 ohm) and its 6.5 pF.
+
+| Bench      | Circuit                                            | Figures                          |
+|------------|----------------------------------------------------|----------------------------------|
+| hold       | one cell, butterfly                                | snm_mv                           |
+| write      | one cell, both sides written in one DC sweep       | trip_mv                          |
+| disturb    | two cells read with the four inputs                | delta_mv                         |
+| truth      | a column of 16 cells, two rows through encoders, the eight rows of Table 1 at the nominal sense time | errors, margin_mv and a margin per product |
+| edge       | encoders on the rows of 9 and 17 cells             | min_ps, settle_ps, disturb_mv    |
+| rowcurrent | a 0 read of 17 cells, all +1 and checkerboard, at ss_cold | lp_rise_mv, LP, LN and every RBL at the sense time |
+
+## 7. Repository
 
 | Path        | Contents                                             |
 |-------------|------------------------------------------------------|
 | alrit/      | the sizing tool and the layout generator             |
 | specs/      | specification files, the default first               |
 | sizes/      | committed device sizes                               |
-| templates/  | jinja2 templates of the netlists                     |
+| templates/  | jinja2 templates of the netlists and benches         |
 | cells/      | netlists generated from the templates                |
-| benches/    | ngspice testbenches                                  |
+| benches/    | ngspice testbenches, three rendered by alrit build   |
 | signoff/    | configurations, locked limits and the pending list   |
 | doc/        | first-cut calculation, design review                 |
 | tests/      | tests, with cases/, fixtures/ and faults/            |
