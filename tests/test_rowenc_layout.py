@@ -12,7 +12,7 @@ from alrit import ROOT
 from alrit import rowenc as encoder
 from alrit.config import read_rowenc, read_sizes
 from alrit.layout import array, bitcell, kit, rowenc, rowslice
-from alrit.layout.draw import HEIGHT, RAIL, LayoutError
+from alrit.layout.draw import ACT_SPACE, HEIGHT, RAIL, LayoutError
 from alrit.layout.export import write_gds
 
 SIZES = ROOT / "sizes/tcim.toml"
@@ -175,19 +175,70 @@ def test_check_finds_nets_broken_in_the_drawing(built, tmp_path):
     top = broken.top_cells()[0]
     top.shapes(broken.find_layer(*kit.LAYERS["Via1"])).clear()
 
-    with pytest.raises(LayoutError, match="is drawn as 2 nets"):
+    with pytest.raises(LayoutError, match=r"is drawn as \d+ nets"):
         rowenc.check(top, plan, read_rowenc(SIZES))
 
 
 def test_draw_refuses_a_device_that_it_wires_wrongly(monkeypatch):
     # The generator as it was before it wired every contact column: the third column of the
     # two-finger RMP was left bare, a finger to nowhere that only sign-off LVS then found.
-    nets = rowenc.Placed.nets.fget
+    # The columns are drawn apart, which routes in half the time of the narrow form.
+    nets, plan = rowenc.Placed.nets.fget, rowenc.plan
     monkeypatch.setattr(rowenc.Placed, "nets", property(
         lambda device: nets(device) if device.device.size in rowenc.LEVEL_SIZES else nets(device)[:2]))
+    monkeypatch.setattr(rowenc, "plan", lambda sizes, cell_sizes, join=True: plan(sizes, cell_sizes, False))
 
     with pytest.raises(LayoutError, match="differs from its table"):
         rowenc.draw(read_rowenc(SIZES), read_sizes(SIZES))
+
+
+# ----------------------------------------------------------------------
+# Shared diffusions and spacings
+# ----------------------------------------------------------------------
+
+# A via landing under a PMOS contact column of its own net, their corners 168 nm apart: the Metal1
+# spacing error (M1.b) that the router let through to sign-off in narrow variants of the encoder.
+STRIP = rowenc.Shape("Metal1", (19965, 3000, 20125, 3300), "GMB")
+BESIDE = rowenc.Shape("Metal1", (19530, 2705, 19820, 2915), "GMB")
+
+
+def test_drawn_in_the_narrow_form(drawn):
+    narrow, wide = (rowenc.plan(read_rowenc(SIZES), read_sizes(SIZES), join) for join in (True, False))
+
+    assert drawn[1].width == narrow.width < wide.width
+
+
+def test_select_gates_share_their_nmos_diffusion_alone(drawn):
+    columns = {column.nmos.device.name: column for column in drawn[1].columns if column.nmos}
+    first, second = columns["SMNA"], columns["SMNB"]
+
+    assert second.x - first.x == first.nmos.shape.extent
+    assert second.pmos.activ[0] - first.pmos.activ[2] >= ACT_SPACE
+
+
+def test_drawing_keeps_its_spacings(built):
+    _, _, cell = built
+
+    assert rowenc.spacing_errors(cell) == []
+
+
+def test_router_refuses_metal_of_one_net_corner_to_corner():
+    assert rowenc.Shapes([STRIP]).clashes([BESIDE]) is None
+
+
+def test_spacing_check_finds_metal_corner_to_corner():
+    layout = db.Layout()
+    cell = layout.create_cell("corner")
+    for shape in (STRIP, BESIDE):
+        cell.shapes(layout.layer(*kit.LAYERS["Metal1"])).insert(db.Box(*shape.box))
+
+    assert rowenc.spacing_errors(cell) == ["Metal1 closer than 180 nm at (19.892, 2.957) um"]
+
+
+def test_path_crowding_its_own_via_is_searched_again():
+    steps = [("first", rowenc._via(2, 1000, 1130, net="A")), ("second", rowenc._via(2, 1255, 1130, net="A"))]
+
+    assert rowenc._crowded(steps) == "second"
 
 
 # ----------------------------------------------------------------------

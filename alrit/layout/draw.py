@@ -30,6 +30,7 @@ MX_SPACE = 210              # Metal2 to Metal4
 WIDE_SPACE = 240            # Metal2 to Metal4 beside a line wider than 0.39 um
 CONT_TO_ACTIV = 140         # contact on GatPoly to Activ
 GATE_TO_PSD = 300           # pSD to an NFET gate, and around a PFET gate
+PSD_SPACE = 310
 NWELL_ENCLOSURE = 310
 NWELL_TIE = 240
 SD_BELOW = 480              # lowest Activ of the bottom row, clear of the tap's pSD

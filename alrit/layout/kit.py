@@ -79,6 +79,7 @@ class Device:
     metal: tuple      # Metal1 boxes over the contact columns
     ng: int = 1
     gates: tuple = ()
+    select: tuple = None    # the pSD box of a PMOS
 
     @property
     def span(self):
@@ -123,7 +124,7 @@ def device(kind, w_um, l_um, ng=1):
     what = f"PCell {kind} w={w_um} l={l_um} ng={ng}"
     if cell is None:
         raise KitError(f"{what} did not draw")
-    index = {name: layout.layer(*LAYERS[name]) for name in ("Activ", "GatPoly", "Cont", "Metal1")}
+    index = {name: layout.layer(*LAYERS[name]) for name in ("Activ", "GatPoly", "Cont", "Metal1", "pSD")}
     activ = db.Region(cell.begin_shapes_rec(index["Activ"])).merged().bbox()
     gates = _boxes(cell, index["GatPoly"])
     contacts = _boxes(cell, index["Cont"])
@@ -133,8 +134,10 @@ def device(kind, w_um, l_um, ng=1):
     if len(columns) != ng + 1:
         raise KitError(f"{what} has contacts in {len(columns)} columns")
     metal = [box for box in _boxes(cell, index["Metal1"]) if any(box[0] <= column <= box[2] for column in columns)]
+    select = db.Region(cell.begin_shapes_rec(index["pSD"])).merged().bbox()
+    select = None if select.empty() else (select.left, select.bottom, select.right, select.top)
     return Device(kind, w_um, l_um, (activ.left, activ.bottom, activ.right, activ.top), gates[0], tuple(columns),
-                  tuple(metal), ng, tuple(gates))
+                  tuple(metal), ng, tuple(gates), select)
 
 
 # ----------------------------------------------------------------------

@@ -12,8 +12,8 @@ import klayout.db as db
 from .. import rowenc as encoder
 from . import bitcell, export, kit
 from .draw import (ACT_SPACE, CONT, CONT_SPACE, CONT_TO_ACTIV, GATE_TO_PSD, HEIGHT, M1_SPACE, MX_SPACE, NWELL_ENCLOSURE,
-                   NWELL_TIE, POLY_PAD, POLY_SPACE, POLY_TO_ACTIV, RAIL, SD_BELOW, SITE, TAP, TAP_PITCH, VIA,
-                   VIA_SPACE, WIDE_SPACE, Drawing, LayoutError)
+                   NWELL_TIE, POLY_PAD, POLY_SPACE, POLY_TO_ACTIV, PSD_SPACE, RAIL, SD_BELOW, SITE, TAP, TAP_PITCH,
+                   VIA, VIA_SPACE, WIDE_SPACE, Drawing, LayoutError)
 
 # ----------------------------------------------------------------------
 # Rule values in nm
@@ -47,10 +47,11 @@ VIA_PITCH       = VIA + VIA_APART
 SPACE           = {"Metal1": M1_SPACE, "Metal2": MX_SPACE, "Metal3": MX_SPACE, "Metal4": MX_SPACE,
                    "GatPoly": POLY_SPACE, "Cont": CONT_SPACE, "Via1": VIA_APART, "Via2": VIA_APART,
                    "Via3": VIA_APART}
+CUTS            = ("Cont", "Via1", "Via2", "Via3")
 
 LEVEL_SIZES     = ("level_vdd", "level_mid", "level_vss")
-ROUTE_ROUNDS    = 40
-SHARING_GROWTH  = 1.2               # rise per round of the price of sharing room with another net
+ROUTE_ROUNDS    = 24
+SHARING_GROWTH  = 1.5               # rise per round of the price of sharing room with another net
 CLASH_HISTORY   = 0.5               # lasting price that a place takes on each round it clashes
 
 
@@ -65,6 +66,11 @@ class Shape:
 
 def _around(x, y, half_x, half_y):
     return (x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+def _diagonal(a, b):
+    """True where two boxes are apart both across and up and down, so that only their corners face."""
+    return (b[0] > a[2] or a[0] > b[2]) and (b[1] > a[3] or a[1] > b[3])
 
 
 def _gap(a, b):
@@ -136,18 +142,19 @@ class Shapes:
                 table[bucket] = [shape for shape in shapes if shape.net != net]
 
     def clashes(self, shapes):
-        """Nets whose shapes are too close to any of shapes, or None where a cut crowds one of its own net."""
+        """Nets whose shapes are too close to any of shapes, or None where one of shapes crowds a shape
+        of its own net in a way that no fill joins: a cut near another cut, or metal corner to corner."""
         found = set()
         for shape in shapes:
             rule = max(SPACE.get(shape.layer, 0), shape.space)
-            via = shape.layer.startswith("Via") or shape.layer == "Cont"
+            cut = shape.layer in CUTS
             for other in self.near(shape.layer, shape.box, max(rule, WIDE_SPACE)):
-                if other.net == shape.net and (not via or other.box == shape.box):
+                if _gap(shape.box, other.box) >= max(rule, other.space):
                     continue
-                if _gap(shape.box, other.box) < max(rule, other.space):
-                    if other.net == shape.net:
-                        return None
+                if other.net != shape.net:
                     found.add(other.net)
+                elif other.box != shape.box and (cut or _diagonal(shape.box, other.box)):
+                    return None
         return found
 
     def clear(self, layer, box, reach):
@@ -168,6 +175,17 @@ class Shapes:
 # Router
 # ----------------------------------------------------------------------
 
+def _crowded(steps):
+    """The place of the first of steps that crowds an earlier one of the same net, or None."""
+    earlier = Shapes()
+    for place, shapes in steps:
+        if earlier.clashes(shapes) is None:
+            return place
+        for shape in shapes:
+            earlier.add(shape)
+    return None
+
+
 @dataclass
 class Terminal:
     """Nodes where a net may join a device or a port: all joined already, or one of them to be chosen."""
@@ -186,12 +204,14 @@ class Router:
     """Maze router on slots (Metal1 and Metal4 running up and down) and tracks (Metal2 and Metal3 across).
 
     Nets are routed again and again while they clash, each time at a higher price for sharing room with
-    another net and for the places that clashed before, until none clash."""
+    another net, until none clash. A place that clashed before costs more, and sharing it far more."""
 
     UP = {1: 1.5, 2: 3.0, 4: 1.2}       # cost of a track step on the metals that run up and down
     ACROSS = {1: 2.5, 2: 1.0, 3: 1.3}   # cost of a track pitch on the metals that run across
-    # Via2 and Via3 often stack with no wire between them, so their landings meet the area rule alone.
-    STACKED = {2: (STACK_LANDING, STACK_LANDING), 3: (STACK_LANDING, None)}
+    # Via3 often sits on a Via2 with no Metal3 wire between them, so its Metal3 landing meets the area
+    # rule alone, and so does the Metal2 landing of a Via2 that stands on a Via1. A long Metal3 landing
+    # on every Via2 as well took the Metal3 tracks that the narrow decode needs.
+    STACKED = {2: (STACK_LANDING, None), 3: (STACK_LANDING, None)}
 
     def __init__(self, fixed, slots, tracks, metals):
         self.fixed = fixed
@@ -242,7 +262,7 @@ class Router:
         others = self.routed.clashes(shapes)
         if others is None:
             return None
-        return self.history[place] + self.present * len(others)
+        return self.history[place] + (1 + self.history[place]) * self.present * len(others)
 
     def _estimate(self, targets):
         """A lower bound of the cost from a node to the nearest target, for the A* search."""
@@ -258,8 +278,9 @@ class Router:
             return known[key]
         return estimate
 
-    def _search(self, net, sources, targets):
-        """Cheapest path from a source node to a target node, as (target, source, path of (place, shapes))."""
+    def _search(self, net, sources, targets, banned):
+        """Cheapest path from a source node to a target node, as (target, source, path of (place, shapes)),
+        through none of the places in banned."""
         estimate = self._estimate(targets)
         distance = dict(sources)
         before = {}
@@ -289,7 +310,7 @@ class Router:
                 if after in done:
                     continue
                 place = (node, after) if node < after else (after, node)
-                price = self._price(net, place, shapes)
+                price = None if place in banned else self._price(net, place, shapes)
                 if price is None:
                     continue
                 total = cost + step + price
@@ -349,10 +370,24 @@ class Router:
                         targets[node], owner[node] = cost, terminal
             if not targets:
                 raise RouteError(f"{net}: no room at {pending[0].name}")
-            found = self._search(net, tree, targets)
-            if found is None:
-                raise RouteError(f"{net}: no path to {', '.join(terminal.name for terminal in pending)}")
-            end, begin, path = found
+
+            # A path is priced step by step against what was drawn before it, so two of its own steps
+            # can crowd each other: the later one's place is barred and the path searched again.
+            banned = set()
+            while True:
+                found = self._search(net, tree, {node: cost for node, cost in targets.items()
+                                                 if ("pick", node) not in banned}, banned)
+                if found is None:
+                    raise RouteError(f"{net}: no path to {', '.join(terminal.name for terminal in pending)}")
+                end, begin, path = found
+                steps = [(("pick", begin), start.nodes[begin][1])] if open_start else []
+                steps += path
+                if not owner[end].joined:
+                    steps.append((("pick", end), owner[end].nodes[end][1]))
+                crowded = _crowded(steps)
+                if crowded is None:
+                    break
+                banned.add(crowded)
             if open_start:
                 self.take(net, ("pick", begin), start.nodes[begin][1])
                 tree = {node: 0.0 for node in [begin] + start.spine.get(begin, [])}
@@ -377,10 +412,10 @@ class Router:
         found = set()
         for net, used in self.used.items():
             for place, shapes in used:
-                others = self.routed.clashes(shapes) or set()
-                if others:
+                others = self.routed.clashes(shapes)
+                if others is None or others:
                     found.add(net)
-                    found.update(others)
+                    found.update(others or ())
                     self.history[place] += CLASH_HISTORY
         return found
 
@@ -433,6 +468,12 @@ class Placed:
         return (x0 + self.shape.activ[0], y0 + self.shape.activ[1], x0 + self.shape.activ[2], y0 + self.shape.activ[3])
 
     @property
+    def select(self):
+        x0, y0 = self.origin
+        box = self.shape.select
+        return box and (x0 + box[0], y0 + box[1], x0 + box[2], y0 + box[3])
+
+    @property
     def gate_x(self):
         gate = self.gates[0]
         return (gate[0] + gate[2]) // 2
@@ -457,6 +498,40 @@ class Column:
     shared: bool = False
     reach: int = 0          # from the left contact column to the right end of Activ
     gap: int = None         # slot between this column and the next, where they share no diffusion
+
+    @property
+    def rows(self):
+        return (self.nmos, self.pmos)
+
+    @property
+    def devices(self):
+        return [device for device in self.rows if device is not None]
+
+    def place(self, x):
+        self.x = x
+        for device in self.devices:
+            device.x = x
+
+    def gate_lines(self):
+        """GatPoly beyond the PCells: the line of a shared gate, or the bar joining the fingers of one."""
+        if self.shared:
+            gates = self.nmos.gates + self.pmos.gates
+            return [Shape("GatPoly", (min(gate[0] for gate in gates), self.nmos.top + ENDCAP,
+                                      max(gate[2] for gate in gates), self.pmos.bottom - ENDCAP),
+                          self.nmos.device.gate)]
+        found = []
+        for device in self.devices:
+            if device.shape.ng > 1:
+                low = device.top + POLY_TO_ACTIV if device.device.kind == "nmos" else \
+                    device.bottom - POLY_TO_ACTIV - BAR
+                found.append(Shape("GatPoly", (device.gates[0][0], low, device.gates[-1][2], low + BAR),
+                                   device.device.gate))
+        return found
+
+    def poly(self, without=None):
+        """Boxes of all GatPoly of the column, but the gates of the row without."""
+        gates = [gate for row, device in enumerate(self.rows) if device and row != without for gate in device.gates]
+        return [shape.box for shape in self.gate_lines()] + gates
 
 
 @dataclass
@@ -492,17 +567,36 @@ def _level_devices(devices):
     return found
 
 
-def _joinable(left, right, nets_left, nets_right):
-    """True where the right contact columns of one column and the left ones of the next can be one
-    diffusion: the same rows, the same net and extent in each, and one contact column on the left."""
-    rows = list(zip((left.nmos, left.pmos), (right.nmos, right.pmos), nets_left, nets_right))
+def _kept_apart(left, right, shared):
+    """True where the two columns as placed keep the Activ, GatPoly and GatPoly to Activ spacings,
+    but in the rows of shared, where their diffusions are one."""
+    for row, (one, other) in enumerate(zip(left.rows, right.rows)):
+        if one and other and row not in shared and _gap(one.activ, other.activ) < ACT_SPACE:
+            return False
+    for near, far in ((left, right), (right, left)):
+        for row, device in enumerate(far.rows):
+            if device and any(_gap(box, device.activ) < POLY_TO_ACTIV
+                              for box in near.poly(row if row in shared else None)):
+                return False
+    return all(_gap(one, other) >= POLY_SPACE for one in left.poly() for other in right.poly())
+
+
+def _pitch(left, right, nets_left, nets_right):
+    """Shortest distance from the left column's first contact column to the right one's at which the
+    two share a diffusion in one row or both, the other row kept apart, or None where they can't; the
+    columns are moved to try. Both need transistors in the same rows, so that no row of a third column
+    reaches past."""
+    rows = list(zip(left.rows, right.rows, nets_left, nets_right))
     if any((one is None) != (other is None) for one, other, _, _ in rows):
-        return False
-    present = [(one, other, mine, theirs) for one, other, mine, theirs in rows if one is not None]
-    if len({one.shape.extent for one, _, _, _ in present}) != 1:
-        return False
-    return all(mine[-1] == theirs[0] and one.shape.height == other.shape.height
-               for one, other, mine, theirs in present)
+        return None
+    meeting = {row: one.shape.extent for row, (one, other, mine, theirs) in enumerate(rows)
+               if one and mine[-1] == theirs[0] and one.shape.height == other.shape.height}
+    for pitch in sorted(set(meeting.values())):
+        left.place(0)
+        right.place(pitch)
+        if _kept_apart(left, right, {row for row, extent in meeting.items() if extent == pitch}):
+            return pitch
+    return None
 
 
 def _orient(columns):
@@ -532,7 +626,7 @@ def _orient(columns):
     def between(left, right, choice_left, choice_right):
         points = sum(3 for one, other in zip(choice_left, choice_right)
                      if one and other and one[-1] == other[0] and one[-1] not in ("VSS", "VDD"))
-        return points + (4 if _joinable(left, right, choice_left, choice_right) else 0)
+        return points + (4 if _pitch(left, right, choice_left, choice_right) else 0)
 
     best = {choice: (inside(columns[0], choice), [choice]) for choice in options(columns[0])}
     for previous, column in zip(columns, columns[1:]):
@@ -545,13 +639,13 @@ def _orient(columns):
         for device, nets in zip((column.nmos, column.pmos), choice):
             if device is not None:
                 device.left = nets[0]
-    return [_joinable(left, right, one, other)
-            for left, right, one, other in zip(columns, columns[1:], choices, choices[1:])] + [False]
+    return [_pitch(left, right, one, other)
+            for left, right, one, other in zip(columns, columns[1:], choices, choices[1:])] + [None]
 
 
 def _columns(devices, sizes, join=True):
     """Logic transistors paired into columns: NMOS under PMOS, one poly line where they share a gate;
-    neighbouring columns share a diffusion where the nets allow."""
+    neighbouring columns share a diffusion in one row or both where the nets allow."""
     order = {device.name: index for index, device in enumerate(devices)}
     pmos = [device for device in devices if device.kind == "pmos"]
     pairs = []
@@ -573,31 +667,29 @@ def _columns(devices, sizes, join=True):
         if high is not None:
             column.pmos = Placed(high, shapes[1], 0, P_TOP - shapes[1].height)
         columns.append(column)
-    joined = _orient(columns)
+    pitches = _orient(columns)
     if not join:
-        joined = [False] * len(columns)
+        pitches = [None] * len(columns)
 
     x = None
     for index, column in enumerate(columns):
-        devices = [device for device in (column.nmos, column.pmos) if device]
-        start = max(device.shape.contacts[0] - device.shape.activ[0] for device in devices)
+        start = max(device.shape.contacts[0] - device.shape.activ[0] for device in column.devices)
         if x is None:
             x = ACT_SPACE // 2 + start
-        elif joined[index - 1]:
-            x = previous.x + max(device.shape.extent for device in (previous.nmos, previous.pmos) if device)
+        elif pitches[index - 1]:
+            x = previous.x + pitches[index - 1]
         else:
             x = previous.x + previous.reach + ACT_SPACE + start
-        column.x = x
-        for device in devices:
-            device.x = x
-        column.gap = None if joined[index] else x + column.reach + ACT_SPACE // 2
+        column.place(x)
+        column.gap = None if pitches[index] else x + column.reach + ACT_SPACE // 2
         previous = column
     return columns
 
 
 def _tracks(cell):
-    """Track heights from the bitcell's LP line, with the metals allowed on each."""
-    keep_out = [cell[key] for key in ("ln", "lp", "rwl", "wwl")]
+    """Track heights from the bitcell's LP line, with the metals allowed on each. Metal3 keeps off the
+    word line tracks only: on the LP and LN tracks the level blocks' own Metal3 keeps the router away."""
+    keep_out = [cell[key] for key in ("rwl", "wwl")]
     tracks, metals = [], []
     for index in range(-4, 12):
         y = cell["lp"] + index * TRACK_PITCH
@@ -904,16 +996,14 @@ def _logic_shapes(p):
                 if net == rail:
                     low, high = (0, device.bottom) if device.device.kind == "nmos" else (device.top, HEIGHT)
                     found.append(Shape("Metal1", (x - 80, low, x + 80, high), net))
-            if device.shape.ng > 1 and not column.shared:
-                low = device.top + POLY_TO_ACTIV if device.device.kind == "nmos" else \
-                    device.bottom - POLY_TO_ACTIV - BAR
-                found.append(Shape("GatPoly", (device.gates[0][0], low, device.gates[-1][2], low + BAR),
-                                   device.device.gate))
-        if column.shared:
-            gates = column.nmos.gates + column.pmos.gates
-            found.append(Shape("GatPoly", (min(gate[0] for gate in gates), column.nmos.top + ENDCAP,
-                                           max(gate[2] for gate in gates), column.pmos.bottom - ENDCAP),
-                               column.nmos.device.gate))
+        found += column.gate_lines()
+
+    # pSD between close PMOS
+    pmos = [column.pmos for column in p.columns if column.pmos]
+    for left, right in zip(pmos, pmos[1:]):
+        one, other = left.select, right.select
+        if 0 < other[0] - one[2] < PSD_SPACE:
+            found.append(Shape("pSD", (one[2], max(one[1], other[1]), other[0], min(one[3], other[3]))))
     return found
 
 
@@ -1082,7 +1172,9 @@ def _fill_area(router, fixed):
                 if not any(take(net, option, metal) for option in options):
                     raise RouteError(f"{net}: no room to meet the {metal} area rule near {box}")
 
-    # Notches and gaps within one net, filled where no other net is near
+    # Notches and gaps within one net, filled where no other net is near. A gap that can't be filled
+    # is a spacing error of the drawing, so it fails the route rather than stay. Corner to corner
+    # gaps are not filled but kept out by the router.
     for net, drawn in router.drawn.items():
         for metal in ("Metal1", "Metal2", "Metal3", "Metal4"):
             own = db.Region([db.Box(*shape.box) for shape in drawn if shape.layer == metal])
@@ -1092,7 +1184,9 @@ def _fill_area(router, fixed):
             merged = (own + anchors).merged()
             for pair in merged.space_check(SPACE[metal], False, db.Metrics.Projection).each():
                 gap = pair.bbox()
-                take(net, (gap.left, gap.bottom, gap.right, gap.top), metal)
+                if not take(net, (gap.left, gap.bottom, gap.right, gap.top), metal):
+                    raise RouteError(f"{net}: a {metal} gap of {pair.distance()} nm at ({gap.center().x / 1000}, "
+                                     f"{gap.center().y / 1000}) um that another net keeps from being filled")
 
 
 def _route(p, fixed):
@@ -1107,8 +1201,8 @@ def _route(p, fixed):
                     if len(terminals) > 1 or not terminals[0].joined), key=span, reverse=True)
     router = Router(Shapes(fixed), slots, p.tracks, p.metals)
 
-    # Every round tears up every net and the price of sharing rises slowly. Tearing up only the nets
-    # that clashed, at a steeper rise, left two nets of the crowded decode trading one place.
+    # Every round tears up every net. Tearing up only the nets that clashed left two nets of the
+    # crowded decode trading one place.
     for _ in range(ROUTE_ROUNDS):
         for net in order:
             router.connect(net, nets[net])
@@ -1121,8 +1215,52 @@ def _route(p, fixed):
 
 
 # ----------------------------------------------------------------------
-# Drawing against the table
+# Drawing against the table and the rules
 # ----------------------------------------------------------------------
+
+# Rules that the drawn cell is held to as a whole, whatever the router thought of each shape: least
+# width, least space, and the space beside a line wider than the given width over more than WIDE_RUN
+SPACING = {
+    "Activ":   (0, ACT_SPACE, None),
+    "pSD":     (0, PSD_SPACE, None),
+    "GatPoly": (0, POLY_SPACE, None),
+    "Cont":    (0, CONT_SPACE, None),
+    "Metal1":  (2 * LINE["Metal1"], M1_SPACE, (300, 220)),
+    "Via1":    (0, VIA_SPACE, None),
+    "Metal2":  (2 * LINE["Metal2"], MX_SPACE, (390, WIDE_SPACE)),
+    "Via2":    (0, VIA_SPACE, None),
+    "Metal3":  (2 * LINE["Metal3"], MX_SPACE, (390, WIDE_SPACE)),
+    "Via3":    (0, VIA_SPACE, None),
+    "Metal4":  (2 * LINE["Metal4"], MX_SPACE, (390, WIDE_SPACE)),
+}
+WIDE_RUN = 1000
+
+
+def spacing_errors(cell):
+    """Where the drawn layers of cell break a rule of SPACING, each as text with its place."""
+    layout = cell.layout()
+    found = []
+    for layer, (width, space, wide) in SPACING.items():
+        index = layout.find_layer(*kit.LAYERS[layer])
+        if index is None:
+            continue
+        region = db.Region(cell.begin_shapes_rec(index)).merged()
+        checks = [(f"closer than {space} nm", region.space_check(space, False, db.Metrics.Euclidian))]
+        if width:
+            checks.append((f"narrower than {width} nm", region.width_check(width, False, db.Metrics.Euclidian)))
+        if wide:
+            above, beside = wide
+            lines = region.sized(-(above // 2)).sized(above // 2)
+            checks.append((f"closer than {beside} nm to a line wider than {above} nm", region.separation_check(
+                lines, beside, False, db.Metrics.Projection, None, WIDE_RUN + 1, None)))
+        for rule, pairs in checks:
+            for pair in pairs.each():
+                centre = pair.bbox().center()
+                error = f"{layer} {rule} at ({centre.x / 1000}, {centre.y / 1000}) um"
+                if error not in found:
+                    found.append(error)
+    return found
+
 
 def placed(p):
     """Every transistor of the plan by its name in the table."""
@@ -1233,26 +1371,8 @@ def check(cell, p, sizes):
 # tcim_rowenc
 # ----------------------------------------------------------------------
 
-def draw(sizes, cell_sizes):
-    """The encoder as a laygo2 design, and its plan; cell_sizes are the bitcell's, for its tracks.
-    Raises LayoutError rather than return a drawing whose devices or nets differ from the table."""
-    # Shared diffusions make the logic narrower but its routing denser; where it can't be routed,
-    # the columns are drawn apart.
-    for join in (True, False):
-        p = plan(sizes, cell_sizes, join)
-        fixed = _logic_shapes(p) + _level_shapes(p) + _taps(p)
-        for device in p.level.values():
-            fixed += device.shapes([net for _, net in _strips(device)])
-        try:
-            router = _route(p, fixed)
-            break
-        except RouteError as error:
-            failure = error
-    else:
-        raise LayoutError(f"the encoder logic could not be routed: {failure}")
-    devices = placed(p).values()
-
-    # Ports
+def _assemble(p, fixed, router):
+    """The routed plan as a laygo2 design with its ports; p.x and p.y take the places of the ports."""
     width, y = p.width, p.y
     pins = [("Metal1", "VSS", (0, -RAIL, width, RAIL)), ("Metal1", "VDD", (0, HEIGHT - RAIL, width, HEIGHT + RAIL))]
     for net, track in ((p.level["lpd"].device.drain, y["lp"]), (p.level["lnd"].device.drain, y["ln"])):
@@ -1274,15 +1394,39 @@ def draw(sizes, cell_sizes):
 
     out = Drawing("tcim_rowenc")
     out.rect("prBoundary", 0, 0, width, HEIGHT)
-    for device in devices:
+    for device in placed(p).values():
         device.draw(out)
     for shape in fixed + [shape for drawn in router.drawn.values() for shape in drawn]:
         if shape.drawn and (shape.layer, shape.box) not in pinned:
             out.rect(shape.layer, *shape.box)
     for layer, net, box in pins:
         out.pin(layer, net, *box)
+    return out.design
 
-    # Drawing against the table
-    scratch = export.new_layout()
-    check(export.to_cell(out.design, scratch), p, sizes)
-    return out.design, p
+
+def draw(sizes, cell_sizes):
+    """The encoder as a laygo2 design, and its plan; cell_sizes are the bitcell's, for its tracks.
+    Raises LayoutError rather than return a drawing whose devices or nets differ from the table, or
+    whose layers break a rule of SPACING."""
+    # Shared diffusions make the logic narrower but its routing denser; where it can't be routed
+    # or breaks a spacing, the columns are drawn apart.
+    failures = []
+    for join in (True, False):
+        p = plan(sizes, cell_sizes, join)
+        fixed = _logic_shapes(p) + _level_shapes(p) + _taps(p)
+        for device in p.level.values():
+            fixed += device.shapes([net for _, net in _strips(device)])
+        try:
+            design = _assemble(p, fixed, _route(p, fixed))
+        except RouteError as error:
+            failures.append(str(error))
+            continue
+        scratch = export.new_layout()
+        cell = export.to_cell(design, scratch)
+        errors = spacing_errors(cell)
+        if errors:
+            failures.append("; ".join(errors[:3]))
+            continue
+        check(cell, p, sizes)
+        return design, p
+    raise LayoutError(f"the encoder logic could not be drawn: {' | '.join(failures)}")
