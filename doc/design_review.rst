@@ -22,8 +22,9 @@ it. The findings come from reading the plan and from hand calculation, and no
 simulation was run for them. The figures in the failing cases are therefore
 hand estimates, and they are replaced by the results of the covering runs.
 
-Only the bitcell is built so far. A covering bench that does not exist yet is
-named as planned, and the status column says how much of the cover is built.
+The bitcell and the row encoder are built so far. A covering bench that does
+not exist yet is named as planned, and the status column says how much of the
+cover is built.
 
 2. Findings
 ===========
@@ -361,7 +362,98 @@ the table below.
      - The layout tests just inside and just past the limit.
      - built
 
-6. Bitcell
+6. Findings while building the row encoder
+==========================================
+
+The runs of the row encoder gave the findings in the table below. Figures
+without another source are from the tcim_cell run of ``signoff run`` on the
+extracted encoder at the commit that drew it narrow, or from ``signoff sim``
+of the named bench on the layout of the time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 25 16 10
+
+   * - ID
+     - Finding
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - E-1
+     - The row current is about twice the plan's estimate
+     - With RS, RP and RN at 0.50 um a 0 read of 17 cells starts at 130 uA at
+       ss_cold (equations; 120 uA in the tests' ngspice row), against the 70 uA
+       of the plan. A 150 ohm path would then lift LP by about 20 mV, the
+       limit itself.
+     - The VMID devices are 32 fingers of 1.25 um, about 71 ohm, for a path
+       near 100 ohm. LP rises by 11.7 mV at ss_cold.
+     - The row ``lp_rise`` of tcim_cell and the equation tests.
+     - built
+   * - E-2
+     - A line floats while the VMID gate climbs and is lifted above VDD
+     - The VDD device let go of LP at once, and the VMID device does not
+       conduct until GM passes VMID plus its threshold. Over that climb the
+       gate overlap of the 40 um device lifted LP to 1.42 V at ss_cold
+       (``signoff sim`` of ``rowcurrent``), and LP settled 2.8 ns after SEL,
+       past RWL, so the row's 0 read was slow.
+     - The VDD devices are released only when GM passes an inverter threshold
+       well under the VMID devices' own, and come back at once on a release
+       through an OR-NAND driver. LP now stays at VDD until the VMID device
+       takes it, and settles 1.70 ns after SEL at ss_cold.
+     - ``settle_ps`` of the edge bench at every corner, and ``lp_rise``.
+     - built
+   * - E-3
+     - Extraction slows the ramp drivers by a third to a half
+     - Drivers sized on the schematic gave edges of 235 ps at ff_hot there
+       and 345 ps on the first extracted layout, and a line settling 1.75 ns
+       after SEL at ss_cold there and 2.85 ns extracted.
+     - The drivers are sized on the extracted encoder and rows. The fastest
+       edge is 246 ps (ff_hot), 249 ps at ff_cold in the tcim_cell_full run.
+     - The row ``line_edge`` of tcim_cell and tcim_cell_full.
+     - built
+   * - E-4
+     - A whole row's 0 is slow at the nominal sense time at ss_cold
+     - With every cell of a 17-cell row reading 0, RBL is at 0.970 V 1.2 ns
+       after RWL at ss_cold, 30 mV under VH, and 0.689 V at the 2.5 ns of the
+       slow corner. A 0 of a whole row thus keeps only 30 mV of margin at the
+       nominal sense time at ss_cold, against 95 mV for the one cell of the
+       truth bench.
+     - The sense time at ss_cold is the trimmed one of the read-access split
+       (2.5 ns), which the TSAE calibration must find; nothing in the encoder
+       would move it much.
+     - The row-current bench prints every RBL at both sense times. The
+       calibration rows of tcim_macro are not yet built.
+     - open, on the pending list with the calibration
+   * - E-5
+     - Selecting a row dumps the lines' charge into VMID
+     - Both lines and the VMID devices' drains fall from VDD to VMID at each
+       selection for a 0, so the VMID node rose by about 10 mV before RWL in
+       the benches, with the source's 6.5 pF and 100 ohm.
+     - None in the encoder; the regulator must hold VMID against this charge
+       as well as the read current.
+     - ``vmid_rise_mv`` of the row-current bench; the regulator's benches are
+       not yet built.
+     - open, on the pending list with the regulator
+   * - E-6
+     - RBL rises above VDD in a +1 read
+     - RWL and PCH_B rising couple into a precharged RBL that nothing holds,
+       to about 1.24 V in the truth bench.
+     - None needed for the cell; the comparators' input range must reach it.
+     - The column-sensing benches (planned).
+     - not built yet, on the pending list with the comparators
+   * - E-7
+     - An off pair of the encoder leaves a node that only leakage holds
+     - The operating point of the benches failed on the extracted encoder,
+       and the transient started from a state that ignored the cells' initial
+       states, so the truth bench read every weight inverted.
+     - The encoder benches carry a 1 Tohm shunt on every node. At tt, where
+       the operating point converges without it, the truth figures moved by
+       less than 0.01 mV.
+     - The truth bench's own rows, which failed without it.
+     - built
+
+7. Bitcell
 ==========
 
 The bitcell (tcim_bitcell) is the only block built so far. Its hold, write and

@@ -111,18 +111,28 @@ VDD, PMOS    23 x 0.80 um          24 x 0.80 um         fs_hot
 ===========  ====================  ===================  =============
 
 The VMID device was widened beyond the equations because the equations take
-the rise at 20 mV, the limit itself, while the committed devices keep it near
-14 mV on the schematic. The VSS device keeps the width at which its ramp
-driver was tuned. The tests compare the predicted resistance of the VMID
-device and the predicted row current and LP rise with ngspice runs of the same
-devices and row.
+the rise at 20 mV, the limit itself, while the committed device keeps it near
+12 mV. The VSS device keeps the width at which its ramp driver was tuned. The
+tests compare the predicted resistance of the VMID device and the predicted
+row current and LP rise with ngspice runs of the same devices and row.
 
 Each level device turns on slowly and off quickly, so that LP and LN follow a
 ramp and no two levels drive a line at once. The gates of the NMOS devices
 are driven by inverters with a weak pull-up, and those of the PMOS devices by
-NAND gates whose series pull-down has 1.4 um channels. The drivers were sized
-by runs of the encoder on rows of 9 and 17 cells over the corners, for a
-fastest edge above 200 ps on the lighter row at ff_hot and ff_cold. The
-slowest line then settles within 1.8 ns of SEL at ss_cold, which the 2.0 ns
-from SEL to RWL of the benches holds. The edge bench of sign-off measures the
-edges on the extracted encoder and rows.
+OR-NAND gates whose series pull-down has 1.4 um channels. On a selection for
+VMID the VMID gate GM must climb past VMID plus a threshold before its device
+conducts, and a line left floating over that climb was lifted through the
+gate overlap of the 40 um device, to 1.42 V at ss_cold on the first extracted
+layout. The VDD devices are therefore released only when GM passes the
+threshold of an inverter with a strong NMOS, which lies well under the VMID
+devices' own at every corner, and on a release they start back at once.
+
+The drivers were sized on the extracted encoder driving the extracted rows of
+9 and 17 cells, since extraction slowed every ramp by a third to a half
+against the schematic. In the tcim_cell run of ``signoff run`` on the
+committed layout, the fastest edge is 246 ps (LP falling to VMID on the
+9-cell row at ff_hot), and the slowest line settles within 10 mV of its level
+1.70 ns after SEL at ss_cold, which the 2.0 ns from SEL to RWL of the benches
+holds. The row-current bench at ss_cold gives a rise of LP at the far cell of
+11.7 mV, against 11.5 mV from the equations for the same device and line
+(12.8 mV with the 10 ohm budgeted for the encoder's wiring).

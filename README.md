@@ -33,8 +33,11 @@ The encoder decodes A and B with pass gates controlled by A, A_bar, B and
 B_bar, gates the result with SEL, and passes each level to each line through
 one wide device. The level devices keep the path from VMID to the far cell of
 a 17-cell row under 150 ohm, and their gates are ramped by slow drivers, so
-that LP and LN switch no faster than 200 ps while every device turns off
-before the next one turns on. Its levels are given in the table below.
+that LP and LN switch no faster than 200 ps. Every level device turns off
+fast and on slowly. On a selection for VMID the VDD devices are released
+only once the VMID gates pass an inverter threshold well under the VMID
+devices' own, so that the lines are never left floating while those gates
+ramp and couple into them. Its levels are given in the table below.
 
 | SEL | A | B | Input | LP   | LN   |
 |-----|---|---|-------|------|------|
@@ -91,7 +94,7 @@ under the rails. Its ports are listed in the table below.
 tcim_bitcell_2x2 abuts four cells with the upper row mirrored and is signed
 off beside the cell, so that the edges and shared rails are checked.
 
-tcim_rowenc is a row of the same height, 67.68 um wide, that abuts the cell
+tcim_rowenc is a row of the same height, 74.88 um wide, that abuts the cell
 row on its left. Its ports are listed in the table below. The Metal3 tracks
 of the cell's RWL and WWL are left free over the whole encoder, so that the
 word lines can be routed over it.
