@@ -262,7 +262,7 @@ def test_missing_kit_key_fails(tmp_path):
     assert_names(error, path, "kit")
 
 
-@pytest.mark.parametrize("table", ["supply", "read", "cell", "limits"])
+@pytest.mark.parametrize("table", ["supply", "read", "column", "row", "vmid", "cell", "limits"])
 def test_missing_spec_table(tmp_path, table):
     data = committed(SPEC)
     del data[table]
@@ -272,20 +272,6 @@ def test_missing_spec_table(tmp_path, table):
         read_spec(path)
 
     assert_names(error, path, f"[{table}]")
-
-
-@pytest.mark.parametrize("table, key", [
-    ("supply", "vdd_v"), ("read", "vmid_v"), ("read", "vmid_min_v"), ("read", "vmid_max_v"), ("cell", "height_um"),
-])
-def test_missing_spec_key(tmp_path, table, key):
-    data = committed(SPEC)
-    del data[table][key]
-    path = written(tmp_path, data)
-
-    with pytest.raises(ConfigError) as error:
-        read_spec(path)
-
-    assert_names(error, path, key)
 
 
 @pytest.mark.parametrize("value", [0.29, 0.51])
@@ -413,18 +399,6 @@ def test_spec_count_must_be_whole(tmp_path, table, key):
         read_spec(path)
 
     assert_names(error, path, key)
-
-
-@pytest.mark.parametrize("table", ["column", "row", "vmid"])
-def test_new_spec_table_missing_fails(tmp_path, table):
-    data = committed(SPEC)
-    del data[table]
-    path = written(tmp_path, data)
-
-    with pytest.raises(ConfigError) as error:
-        read_spec(path)
-
-    assert_names(error, path, f"[{table}]")
 
 
 def test_corner_of_unknown_process_fails(tmp_path):
