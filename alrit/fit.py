@@ -165,7 +165,11 @@ def fit(kind, w_um, l_um, process="tt", temp=27, cache=CACHE):
     key = f"{kind}_{w_um:.3f}_{l_um:.3f}_{process}_{temp:g}"
     stored = Path(cache) / f"{key}.json"
     if stored.is_file():
-        return Fit(**json.loads(stored.read_text()))
+        # A cache written by another version of Fit, or cut short, is fitted again
+        try:
+            return Fit(**json.loads(stored.read_text()))
+        except (TypeError, ValueError):
+            stored.unlink()
 
     folder = Path(cache) / "runs" / key
     figures = spice.run(folder, "fit", _deck(kind, w_um, l_um, process, temp))

@@ -324,3 +324,13 @@ def test_level_path_without_budget_fails():
 def test_select_drain_of_the_specification_matches_the_fit():
     device = fit.fit("nmos", SIZES["rs"].w_um, SIZES["rs"].l_um, "tt", 27)
     assert SPEC["column"]["select_drain_ff"] == pytest.approx(device.cj_ff, rel=0.1)
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("text", ['{"kind": "nmos"}', "{garbled"])
+def test_stale_or_garbled_cache_is_fitted_again(tmp_path, text):
+    fresh = fit.fit("nmos", 0.5, 0.13, "tt", 27, cache=tmp_path)
+    stored = tmp_path / "nmos_0.500_0.130_tt_27.json"
+    assert stored.is_file()
+    stored.write_text(text)
+    assert fit.fit("nmos", 0.5, 0.13, "tt", 27, cache=tmp_path) == fresh
