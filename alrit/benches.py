@@ -65,25 +65,11 @@ HOLD_NS = 0.2         # RWL and the row held past the sense instant
 def truth(spec, out):
     read, column = spec["read"], spec["column"]
     vdd = spec["supply"]["vdd_v"]
-    edge = read["edge_ps"] / 1000
-    waves = {name: Wave(edge) for name in ("a", "b", "sel0", "sel1", "rwl0", "rwl1")}
-    waves["pchb"] = Wave(edge)
-    reads = []
-    for index, (weight, name) in enumerate((weight, name) for weight in "pn" for name in INPUTS):
-        row = "0" if weight == "p" else "1"
-        base = index * PERIOD_NS
-        a, b = INPUTS[name]
-        waves["a"].to(base + INPUT_NS, a * vdd)
-        waves["b"].to(base + INPUT_NS, b * vdd)
-        waves["pchb"].to(base + SELECT_NS, vdd)
-        waves[f"sel{row}"].to(base + SELECT_NS, vdd)
-        rise = base + SELECT_NS + LINES_NS
-        waves[f"rwl{row}"].to(rise, vdd)
-        sense = rise + edge / 2 + read["sense_ns"]
-        reads.append(Read(f"{weight}_{name}", round(sense, 4), margin(PRODUCT[weight, name], f"{weight}_{name}")))
-        for wave in (f"rwl{row}", f"sel{row}"):
-            waves[wave].to(sense + HOLD_NS, 0)
-        waves["pchb"].to(sense + HOLD_NS + 0.1, 0)
+    order = [(weight, name) for weight in "pn" for name in INPUTS]
+    rows = ["0" if weight == "p" else "1" for weight, _ in order]
+    waves, times = _schedule(spec, [name for _, name in order], rows)
+    reads = [Read(f"{weight}_{name}", sense, margin(PRODUCT[weight, name], f"{weight}_{name}"))
+             for (weight, name), (_, sense, _) in zip(order, times)]
 
     return netlist.render(
         "benches/truth.sp.j2", out, rows=column["rows"], vdd=vdd, vmid=read["vmid_v"], vh=read["vh_v"],
@@ -136,29 +122,32 @@ def column_load(spec):
                  + 2 * column["comparator_ff"], 2)
 
 
-def _schedule(spec, inputs, selects, period_ns=PERIOD_NS, held_ns=None):
+def _schedule(spec, inputs, rows=None, period_ns=PERIOD_NS, held_ns=None):
     """Waves of a read sequence, and for each read the times of SEL, sense and release.
 
-    RWL is held held_ns after it rises (the nominal sense time by default) and HOLD_NS more."""
+    Each read selects the row of rows with the same place (SEL and RWL suffixed by it), one
+    row without a suffix by default. RWL is held held_ns after it rises (the nominal sense
+    time by default) and HOLD_NS more."""
     read = spec["read"]
     vdd = spec["supply"]["vdd_v"]
     edge = read["edge_ps"] / 1000
     held = read["sense_ns"] if held_ns is None else held_ns
-    waves = {name: Wave(edge) for name in ("a", "b", "pchb", "rwl", *selects)}
+    rows = rows or [""] * len(inputs)
+    lines = [f"{line}{row}" for row in dict.fromkeys(rows) for line in ("sel", "rwl")]
+    waves = {name: Wave(edge) for name in ("a", "b", "pchb", *lines)}
     times = []
-    for index, name in enumerate(inputs):
+    for index, (name, row) in enumerate(zip(inputs, rows)):
         base = index * period_ns
         a, b = INPUTS[name]
         waves["a"].to(base + INPUT_NS, a * vdd)
         waves["b"].to(base + INPUT_NS, b * vdd)
         select = base + SELECT_NS
         waves["pchb"].to(select, vdd)
-        for wave in selects:
-            waves[wave].to(select, vdd)
-        waves["rwl"].to(select + LINES_NS, vdd)
+        waves[f"sel{row}"].to(select, vdd)
+        waves[f"rwl{row}"].to(select + LINES_NS, vdd)
         sense = select + LINES_NS + edge / 2 + read["sense_ns"]
         release = select + LINES_NS + edge / 2 + held + HOLD_NS
-        for wave in ("rwl", *selects):
+        for wave in (f"rwl{row}", f"sel{row}"):
             waves[wave].to(release, 0)
         waves["pchb"].to(release + 0.1, 0)
         times.append((select + edge / 2, round(sense, 4), release))
@@ -168,7 +157,7 @@ def _schedule(spec, inputs, selects, period_ns=PERIOD_NS, held_ns=None):
 def edge(spec, out):
     read, column = spec["read"], spec["column"]
     vdd, vmid = spec["supply"]["vdd_v"], read["vmid_v"]
-    waves, times = _schedule(spec, EDGE_INPUTS, ("sel",))
+    waves, times = _schedule(spec, EDGE_INPUTS)
     swings = {"vss": (vdd, 0.0), "mid": (vdd, vmid)}
 
     # Lines that move in each read: -1 takes LP to VSS, -0 both to VMID, +1 LN to VSS
@@ -217,8 +206,6 @@ class Pattern:
 PATTERNS = (Pattern("u", "every cell +1", False), Pattern("c", "checkerboard, +1 in even columns", True))
 ROW_INPUTS = ("p0", "m0")
 KICK_NS = 0.1         # RWL's own edge couples into the lines this long
-
-
 ROW_PERIOD_NS = 8.0   # room for RWL held to the slow sense time
 
 
@@ -233,7 +220,7 @@ class RowRead:
 def rowcurrent(spec, out):
     read, column, row = spec["read"], spec["column"], spec["row"]
     vdd = spec["supply"]["vdd_v"]
-    waves, times = _schedule(spec, ROW_INPUTS, ("sel",), ROW_PERIOD_NS, read["sense_slow_ns"])
+    waves, times = _schedule(spec, ROW_INPUTS, period_ns=ROW_PERIOD_NS, held_ns=read["sense_slow_ns"])
     reads = [RowRead(name, round(select + LINES_NS + KICK_NS, 4), sense,
                      round(sense - read["sense_ns"] + read["sense_slow_ns"], 4))
              for name, (select, sense, _) in zip(ROW_INPUTS, times)]

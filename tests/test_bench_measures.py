@@ -115,7 +115,7 @@ def run_edge(tmp_path, edges_ns, bumps=None):
     that move by bumps[node] volts for a while."""
     bumps = bumps or {}
     text = benches.edge(SPEC, tmp_path / "edge.sp")
-    _, times = benches._schedule(SPEC, benches.EDGE_INPUTS, ("sel",))
+    _, times = benches._schedule(SPEC, benches.EDGE_INPUTS)
     sources = []
     for load in benches.LOADS:
         for line in ("lp", "ln"):
@@ -173,7 +173,8 @@ def run_rowcurrent(tmp_path, rises):
     larger kick at RWL's edge that the figure must leave out."""
     text = benches.rowcurrent(SPEC, tmp_path / "rowcurrent.sp")
     columns = SPEC["row"]["columns"]
-    _, times = benches._schedule(SPEC, benches.ROW_INPUTS, ("sel",))
+    _, times = benches._schedule(SPEC, benches.ROW_INPUTS, period_ns=benches.ROW_PERIOD_NS,
+                                 held_ns=SPEC["read"]["sense_slow_ns"])
     sources = []
     for pattern in benches.PATTERNS:
         name = pattern.name
