@@ -234,3 +234,198 @@ def rowcurrent(spec, out):
         reads=reads, stop_ns=len(ROW_INPUTS) * ROW_PERIOD_NS, rise=nested("max", rises), spine=nested("max", spines),
         sense_ns=read["sense_ns"], slow_ns=read["sense_slow_ns"],
         kick_ps=round(KICK_NS * 1000))
+
+
+# ----------------------------------------------------------------------
+# Comparators
+# ----------------------------------------------------------------------
+
+CMP_PERIOD_NS = 2.0   # SAE high for half of it
+CMP_START_NS = 0.5    # first SAE edge
+SPAN_MV = 60          # offset ramp from this far below the threshold to as far above
+STEP_MV = 1.5         # RBL step per decision on the ramp
+OVERDRIVE_MV = 10
+DECISIONS = 4         # overdrive steps, alternating from above
+LOAD_FF = 5           # QH and QL wiring to the macro's outputs
+CMP_STEP_PS = 10
+
+
+@dataclass(frozen=True)
+class Decision:
+    name: str
+    node: str
+    sense: str
+    after_ns: float
+
+
+@dataclass(frozen=True)
+class Kick:
+    name: str
+    source: str
+    start_ns: float
+    stop_ns: float
+
+
+def _clock(spec, cycles):
+    """SAE for cycles decisions, and the time of the first one's edge half way up."""
+    vdd = spec["supply"]["vdd_v"]
+    edge = spec["read"]["edge_ps"] / 1000
+    sae = Wave(edge)
+    for cycle in range(cycles):
+        start = CMP_START_NS + cycle * CMP_PERIOD_NS
+        sae.to(start, vdd).to(start + CMP_PERIOD_NS / 2, 0)
+    return sae, CMP_START_NS + edge / 2
+
+
+def _thresholds(spec):
+    read = spec["read"]
+    return (("rblh", read["vh_v"]), ("rbll", read["vl_v"]))
+
+
+def _levels(points):
+    return " ".join(f"{time:.4f}n {level:.5g}" for time, level in points)
+
+
+def offset(spec, out):
+    read = spec["read"]
+    ramp = round(2 * SPAN_MV / STEP_MV)
+    sae, first = _clock(spec, ramp + 1)
+    waves = {"sae": str(sae)}
+    for node, threshold in _thresholds(spec):
+        low, high = threshold - SPAN_MV / 1000, threshold + SPAN_MV / 1000
+        waves[node] = _levels([(0.0, low), (first, low), (first + ramp * CMP_PERIOD_NS, high)])
+    return netlist.render(
+        "benches/offset.sp.j2", out, vdd=spec["supply"]["vdd_v"], vh=read["vh_v"], vl=read["vl_v"],
+        period_ns=CMP_PERIOD_NS, step_mv=STEP_MV, span_mv=SPAN_MV, wave=waves, load_ff=LOAD_FF,
+        step_ps=CMP_STEP_PS, stop_ns=round(CMP_START_NS + (ramp + 1) * CMP_PERIOD_NS, 4),
+        settled_ns=round(first + CMP_PERIOD_NS / 2, 4), first_ns=round(first, 4))
+
+
+SEARCH_STEPS = 7      # bisection of the trip point, about 1 mV
+SEARCH_HELD_NS = 1.5  # SAE high in a search decision, long enough near metastability
+
+
+def comparator(spec, out):
+    read = spec["read"]
+    edge = read["edge_ps"] / 1000
+    half = CMP_PERIOD_NS / 2
+
+    # SAE: one long decision for the search, and the same edges for the decisions after it
+    sae, first = _clock(spec, DECISIONS + 1)
+    waves = {"sae": str(sae)}
+    for node, trip in (("rblh", "vh+trip_high"), ("rbll", "vl+trip_low")):
+        points = [(0.0, f"{{{trip}-drive*{SPAN_MV / 1000}}}")]
+        for index in range(DECISIONS):
+            change = first + (1 + index) * CMP_PERIOD_NS - CMP_PERIOD_NS / 4
+            sign = "-" if index % 2 else "+"
+            points += [(change, points[-1][1]), (change + edge, f"{{{trip}{sign}drive*od}}")]
+        waves[node] = " ".join(f"{time:.4f}n {level}" for time, level in points)
+
+    decisions, kicks = [], []
+    for index in range(DECISIONS):
+        start = round(first + (1 + index) * CMP_PERIOD_NS, 4)
+        sense = "fall" if index % 2 else "rise"
+        for side, node, source in (("high", "qh", "Vth"), ("low", "ql", "Vtl")):
+            decisions.append(Decision(f"d_{side}_{index}", node, sense, round(start - 0.1, 4)))
+            kicks.append(Kick(f"k_{side}_{index}", source, round(start - edge / 2, 4), round(start + half - edge / 2, 4)))
+    energy_from = round(first + CMP_PERIOD_NS - CMP_PERIOD_NS / 4, 4)
+
+    # The search reads its one decision near the end of the first SAE pulse, which the decision
+    # run keeps at half a period; so the search gets its own, longer pulse.
+    search = Wave(edge).to(CMP_START_NS, spec["supply"]["vdd_v"]).to(CMP_START_NS + SEARCH_HELD_NS, 0)
+    return netlist.render(
+        "benches/comparator.sp.j2", out, vdd=spec["supply"]["vdd_v"], vh=read["vh_v"], vl=read["vl_v"],
+        decisions=DECISIONS, overdrive_mv=OVERDRIVE_MV, span_mv=SPAN_MV, steps=SEARCH_STEPS,
+        wave={"sae_search": str(search), "sae": str(sae), "rblh": waves["rblh"], "rbll": waves["rbll"]},
+        load_ff=LOAD_FF, step_ps=CMP_STEP_PS, search_ns=round(CMP_START_NS + SEARCH_HELD_NS + 0.2, 4),
+        read_ns=round(CMP_START_NS + SEARCH_HELD_NS - 0.05, 4),
+        stop_ns=round(CMP_START_NS + (DECISIONS + 1) * CMP_PERIOD_NS, 4), decision_list=decisions, kicks=kicks,
+        energy_from_ns=energy_from, energy_to_ns=round(energy_from + DECISIONS * CMP_PERIOD_NS, 4))
+
+
+# ----------------------------------------------------------------------
+# Column
+# ----------------------------------------------------------------------
+
+COLUMN_PERIOD_NS = 6.0
+WRITE_NS = (0.3, 0.5, 1.0, 3.0, 3.3)   # DIN, WE up, WWL up, WWL down, WE down
+RWL_AFTER_NS = 0.4    # RWL after PCH_B, once LP and LN have settled
+RWL_HELD_NS = 0.3     # RWL held past SAE
+SAE_HELD_NS = 1.5
+LATCHED_NS = 1.45     # outputs read this long after SAE, just before it falls
+COLUMN_STEP_PS = 20
+LEVELS = {"m1": ("vss", "vdd"), "m0": ("mid", "mid"), "p0": ("mid", "mid"), "p1": ("vdd", "vss")}
+DECODE = {1: (1, 1), 0: (0, 1), -1: (0, 0)}
+
+
+@dataclass(frozen=True)
+class ColumnRead:
+    name: str
+    sense_ns: float
+    latched_ns: float
+    margin: str
+    qh: int
+    ql: int
+
+
+def column(spec, out):
+    read = spec["read"]
+    rows = int(spec["column"]["rows"])
+    vdd, vmid = spec["supply"]["vdd_v"], read["vmid_v"]
+    edge, ramp = read["edge_ps"] / 1000, read["line_ramp_ps"] / 1000
+    plus_row, minus_row = rows - 1, rows - 2
+
+    # Lines of the rows read ride on VMID, so the current of a 0 read returns through its source
+    offsets = {"vdd": vdd - vmid, "mid": 0.0, "vss": -vmid}
+    waves = {name: Wave(edge) for name in ("din", "we", "pchb", "sae")}
+    for row in (plus_row, minus_row):
+        waves[f"wwl{row}"] = Wave(edge)
+        waves[f"rwl{row}"] = Wave(edge)
+        for line in ("lp", "ln"):
+            waves[f"{line}{row}"] = Wave(ramp, offsets["vdd"])
+
+    # Writes of the two rows, then the eight reads
+    for cycle, (row, data) in enumerate(((plus_row, vdd), (minus_row, 0.0))):
+        base = cycle * COLUMN_PERIOD_NS
+        din, we_up, wwl_up, wwl_down, we_down = (base + time for time in WRITE_NS)
+        waves["din"].to(din, data)
+        waves["we"].to(we_up, vdd).to(we_down, 0)
+        waves[f"wwl{row}"].to(wwl_up, vdd).to(wwl_down, 0)
+    written = 2 * COLUMN_PERIOD_NS - 0.5
+
+    reads = []
+    order = [(weight, name) for weight in "pn" for name in INPUTS]
+    for index, (weight, name) in enumerate(order):
+        row = plus_row if weight == "p" else minus_row
+        base = (2 + index) * COLUMN_PERIOD_NS
+        for line, level in zip(("lp", "ln"), LEVELS[name]):
+            waves[f"{line}{row}"].to(base + INPUT_NS, offsets[level])
+        select = base + SELECT_NS
+        waves["pchb"].to(select, vdd)
+        rise = select + RWL_AFTER_NS
+        waves[f"rwl{row}"].to(rise, vdd)
+        sense = rise + read["sense_ns"]
+        waves["sae"].to(sense, vdd).to(sense + SAE_HELD_NS, 0)
+        release = sense + RWL_HELD_NS
+        waves[f"rwl{row}"].to(release, 0)
+        waves["pchb"].to(release + 0.1, 0)
+        for line in ("lp", "ln"):
+            waves[f"{line}{row}"].to(release + 0.1, offsets["vdd"])
+        product = PRODUCT[weight, name]
+        qh, ql = DECODE[product]
+        label = f"{weight}_{name}"
+        reads.append(ColumnRead(label, round(sense + edge / 2, 4), round(sense + LATCHED_NS, 4),
+                                margin(product, label), qh, ql))
+
+    start = [1 if row % 2 == 0 else -1 for row in range(rows)]
+    start[plus_row], start[minus_row] = -1, 1
+    return netlist.render(
+        "benches/column.sp.j2", out, rows=rows, plus_row=plus_row, minus_row=minus_row, vdd=vdd, vmid=vmid,
+        vh=read["vh_v"], vl=read["vl_v"], ramp_ps=read["line_ramp_ps"],
+        r_ref_ohm=round(spec["reference"]["settle_ns"] / spec["reference"]["c_pf"] * 1000),
+        c_ref_pf=spec["reference"]["c_pf"], r_mid_ohm=spec["vmid"]["r_out_ohm"], c_mid_pf=spec["vmid"]["c_pf"],
+        load_ff=LOAD_FF, waves={name: str(wave) for name, wave in waves.items()},
+        start=start, step_ps=COLUMN_STEP_PS, stop_ns=round((2 + len(order)) * COLUMN_PERIOD_NS, 4),
+        written_ns=round(written, 4), reads=reads, errors=" + ".join(f"e_{read.name}" for read in reads),
+        margin=nested("min", [f"m_{read.name}" for read in reads]))
+

@@ -3,13 +3,15 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
-from . import ROOT, benches, config, netlist
+from . import ROOT, benches, column, config, netlist, spice
 
 
 ROW_LOADS = (9, 17)         # one-row arrays, the row load of the 8x8 and 16x16 encoder benches
+COLUMN_ROWS = 16            # one-column array of the column bench
 
 
 def build(args):
@@ -17,7 +19,8 @@ def build(args):
     spec = config.read_spec(args.spec)
     sizes = config.read_sizes(args.sizes)
     encoder = config.read_rowenc(args.sizes)
-    from .layout import array, bitcell, export, rowenc, rowslice
+    periphery_sizes = config.read_column(args.sizes)
+    from .layout import array, bitcell, export, periphery, rowenc, rowslice
     from .layout.draw import HEIGHT, LayoutError
 
     cells = args.cells
@@ -25,12 +28,19 @@ def build(args):
     netlist.array(cells / "tcim_bitcell_2x2.spice", 2, 2, array.ports())
     for columns in ROW_LOADS:
         netlist.array(cells / f"tcim_bitcell_1x{columns}.spice", 1, columns, array.ports(1, columns))
+    netlist.array(cells / f"tcim_bitcell_{COLUMN_ROWS}x1.spice", COLUMN_ROWS, 1, array.ports(COLUMN_ROWS, 1))
     netlist.rowenc(encoder, cells / "tcim_rowenc.spice", sizes_path=_shown(args.sizes))
     netlist.rowslice(cells / "tcim_rowslice.spice", 2, 2, rowslice.ports())
+    for part in column.CELLS:
+        netlist.periphery(part, periphery_sizes, cells / f"{part.name}.spice", sizes_path=_shown(args.sizes))
+    netlist.column_cell(cells / "tcim_column.spice")
+    netlist.render("tcim_column_2x.spice.j2", cells / "tcim_column_2x.spice", name="tcim_column_2x", columns=2,
+                   ports=periphery.column_ports(2), column_ports=column.COLUMN_PORTS, shared=periphery.SHARED)
     print(f"wrote the netlists in {_shown(cells)}")
-    for bench in (benches.truth, benches.edge, benches.rowcurrent):
+    rendered = (benches.truth, benches.edge, benches.rowcurrent, benches.offset, benches.comparator, benches.column)
+    for bench in rendered:
         bench(spec, args.benches / f"{bench.__name__}.sp")
-    print(f"wrote truth.sp, edge.sp and rowcurrent.sp in {_shown(args.benches)}")
+    print(f"wrote {', '.join(bench.__name__ + '.sp' for bench in rendered)} in {_shown(args.benches)}")
     if args.netlists_only:
         return
     gds = args.out / "gds"
@@ -43,12 +53,17 @@ def build(args):
         for columns in ROW_LOADS:
             design, part = array.draw(sizes, 1, columns, driven=True)
             export.write_gds(design, gds / f"{design.name}.gds", parts=[part])
+        design, part = array.draw(sizes, COLUMN_ROWS, 1, driven=True, sensed=True)
+        export.write_gds(design, gds / f"{design.name}.gds", parts=[part])
         row = rowenc.draw(encoder, sizes)
         export.write_gds(row[0], gds / "tcim_rowenc.gds")
         print(f"wrote {_shown(gds / 'tcim_rowenc.gds')} ({row[1].width / 1000:.2f} x {HEIGHT / 1000:.2f} um)")
         design, parts = rowslice.draw(cell, row)
         export.write_gds(design, gds / "tcim_rowslice.gds", parts=parts)
         print(f"wrote the arrays and tcim_rowslice.gds in {_shown(gds)}")
+        for name, (design, parts) in periphery.draw(periphery_sizes, sizes).items():
+            export.write_gds(design, gds / f"{name}.gds", parts=parts)
+        print(f"wrote the column periphery in {_shown(gds)}")
     except LayoutError as error:
         raise config.ConfigError(f"{_shown(args.sizes)}: {error}") from None
 
@@ -70,8 +85,65 @@ def firstcut(args):
             path = equations.level_path(spec, level, size.finger_um, sizes["rs"].w_um, sizes["rs"].l_um)
             print(f"level {level:<4}  {path.fingers} x {size.finger_um:.2f} um at {path.corner}: "
                   f"{path.path_ohm:.0f} of {path.budget_ohm:.0f} ohm; committed {size.ng} x {size.finger_um:.2f} um")
+        for pair in equations.comparator_pairs(spec, sizes, config.read_column(args.sizes)):
+            print(f"cmp {pair.side:<5}  {pair.kind} pair, window {pair.window_mv:.0f} mV: sigma budget "
+                  f"{pair.sigma_budget_mv:.1f} mV, least W L {pair.least_wl_um2:.3f} um2; committed pair "
+                  f"{pair.sigma_mv:.1f} mV")
     except (equations.SizingError, fit.FitError) as error:
         raise config.ConfigError(str(error)) from None
+
+
+def energy(args):
+    """Each comparator's energy per decision from the bench against a C V squared count."""
+    from . import energy as counting
+
+    spec = config.read_spec(args.spec)
+    header = f".lib {spice.kit_models()}/cornerMOSlv.lib mos_tt\n.temp 27"
+    try:
+        results = counting.compare(args.netlists, args.benches / "comparator.sp", args.out, header,
+                                   spec["supply"]["vdd_v"])
+    except (counting.EnergyError, spice.SpiceError) as error:
+        raise config.ConfigError(str(error)) from None
+    for side, (bench, counted, nodes) in results.items():
+        largest = ", ".join(f"{node} {value:.2f}" for node, value in sorted(nodes.items(), key=lambda item: -item[1])[:4])
+        print(f"{side:<5} bench {bench:5.1f} fJ   count {counted:5.1f} fJ ({counted / bench:.0%})   fF: {largest}")
+
+
+def crossing(args):
+    """The comparator and column benches on the extracted netlists at one process, temperature and
+    supply."""
+    spec = config.read_spec(args.spec)
+    spec["supply"]["vdd_v"] = args.vdd
+    folder = args.out / f"{args.process}_{args.temp:g}_{args.vdd:g}"
+    header = [f".lib {spice.kit_models()}/cornerMOSlv.lib mos_{args.process}", f".temp {args.temp:g}"]
+    runs = (("comparator", benches.comparator, ("tcim_cmp_high", "tcim_cmp_low"),
+             ("decision_ps", "kickback_fc", "energy_high_fj", "energy_low_fj")),
+            ("column", benches.column, ("tcim_bitcell_16x1", "tcim_column", "tcim_precharge", "tcim_cmp_high",
+                                        "tcim_cmp_low", "tcim_write_driver"),
+             ("write_errors", "errors", "margin_mv", "p_m1", "p_m0", "p_p1", "n_m1", "n_m0", "n_p1")))
+    failed = []
+    for name, render, cells, shown in runs:
+        deck = render(spec, folder / f"{name}_deck.sp")
+        title, _, rest = deck.partition("\n")
+
+        # The extracted array names a cell's inner nets with the instance joined by an underscore
+        rest = re.sub(r"\bxa\.x(\d+)_0\.(qb|q)\b", r"xa.x\1_0_\2", rest)
+        includes = []
+        for cell in cells:
+            path = args.netlists / f"{cell}.spice"
+            if not path.is_file():
+                raise config.ConfigError(f"{path}: no such netlist; run signoff first")
+            includes.append(f".include {path}")
+        try:
+            figures = spice.run(folder / name, name, "\n".join([title, *header, *includes, rest]))
+        except spice.SpiceError:
+            failed.append(name)
+            print(f"{name:<10} failed; see {_shown(folder / name / (name + '.sp'))} and its run")
+            continue
+        for key in shown:
+            print(f"{name:<10} {key:<15} {figures[key]:.4g}")
+    if failed:
+        raise config.ConfigError(f"{', '.join(failed)} failed at {args.process}, {args.temp:g} C, {args.vdd:g} V")
 
 
 def _shown(path):
@@ -94,6 +166,20 @@ def main(argv=None):
     first.add_argument("--spec", type=Path, default=ROOT / "specs/tcim.toml")
     first.add_argument("--sizes", type=Path, default=ROOT / "sizes/tcim.toml")
     first.set_defaults(run=firstcut)
+    count = commands.add_parser("energy", help="comparator energy at tt against a C V squared count")
+    count.add_argument("--spec", type=Path, default=ROOT / "specs/tcim.toml")
+    count.add_argument("--netlists", type=Path, default=ROOT / "build/signoff/tcim_cell/netlists")
+    count.add_argument("--benches", type=Path, default=ROOT / "benches")
+    count.add_argument("--out", type=Path, default=ROOT / "build/energy")
+    count.set_defaults(run=energy)
+    cross = commands.add_parser("crossing", help="comparator and column benches, extracted, at a corner crossing")
+    cross.add_argument("--process", choices=config.PROCESSES, required=True)
+    cross.add_argument("--temp", type=float, required=True)
+    cross.add_argument("--vdd", type=float, required=True)
+    cross.add_argument("--spec", type=Path, default=ROOT / "specs/tcim.toml")
+    cross.add_argument("--netlists", type=Path, default=ROOT / "build/signoff/tcim_cell/netlists")
+    cross.add_argument("--out", type=Path, default=ROOT / "build/crossing")
+    cross.set_defaults(run=crossing)
     args = parser.parse_args(argv)
     try:
         args.run(args)

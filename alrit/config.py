@@ -100,6 +100,12 @@ def read_rowenc(path):
     return read_block(path, "rowenc", ROWENC_DEVICES, fingers=True, widest=100.0)
 
 
+def read_column(path):
+    """{table: {device: Size}} of the column periphery, fingers included."""
+    from .column import SIZES
+    return {table: read_block(path, table, devices, fingers=True) for table, devices in SIZES.items()}
+
+
 # ----------------------------------------------------------------------
 # Specification
 # ----------------------------------------------------------------------
@@ -131,6 +137,8 @@ SPEC_KEYS = (
     ("row",    "encoder_ohm",       0.0,   "path_max_ohm"),
     ("vmid",   "r_out_ohm",         0.0,   100000.0),
     ("vmid",   "c_pf",              0.0,   1000.0),
+    ("reference", "c_pf",           0.0,   1000.0),
+    ("reference", "settle_ns",      0.0,   1000.0),
     ("cell",   "height_um",         1.0,   20.0),
 )
 WHOLE = {("column", "rows"), ("row", "columns")}
@@ -145,7 +153,7 @@ def read_spec(path):
         raise ConfigError(f"{path}: kit {kit!r} is not on this machine; known: {', '.join(KITS)}")
     if not Path(os.environ.get("PDK_ROOT", "/nonexistent"), kit).is_dir():
         raise ConfigError(f"{path}: kit {kit} not found under PDK_ROOT")
-    for table in ("supply", "read", "column", "row", "vmid", "cell", "limits"):
+    for table in ("supply", "read", "column", "row", "vmid", "reference", "cell", "limits"):
         if not isinstance(data.get(table), dict):
             raise ConfigError(f"{path}: missing table [{table}]")
 

@@ -210,3 +210,58 @@ def level_path(spec, level, finger_um, read_width_um, read_length_um, cache=fitt
     name, device, budget, current = worst
     resistance = device.resistance(gate, bias) / fingers
     return Path(fingers, round(fingers * finger_um, 2), name, resistance, resistance + wiring, budget, current * 1e6)
+
+
+# ----------------------------------------------------------------------
+# Comparator pairs
+# ----------------------------------------------------------------------
+
+OFFSET_SIGMAS = 6     # offset held inside half the threshold margin
+PAIR_SHARE = 0.5      # part of the offset variance left to the input pair
+
+
+@dataclass(frozen=True)
+class Pair:
+    side: str
+    kind: str
+    window_mv: float       # between the two levels that the threshold separates
+    sigma_budget_mv: float # of the whole comparator
+    least_wl_um2: float    # of one input device
+    sigma_mv: float        # of the committed pair alone
+
+
+def zero_level(spec, width_um, length_um, cache=fitting.CACHE):
+    """Highest RBL of a nominal 0 read at the nominal sense time over the corners, and its corner."""
+    read, row = spec["read"], spec["row"]
+    vdd = spec["supply"]["vdd_v"]
+    line = read["vmid_v"] + row["lp_rise_max_mv"] / 1000
+    found = []
+    for name, process, temp in _corners(spec):
+        device = fitting.fit("nmos", width_um, length_um, process, temp, cache)
+        precharge = fitting.fit("pmos", spec["column"]["precharge_w_um"], 0.13, process, temp, cache)
+        c_ff = rbl_capacitance(spec, device, precharge)
+        found.append((discharge(Stack(device, device, vdd), c_ff, line, read["sense_ns"]), name))
+    return max(found)
+
+
+def comparator_pairs(spec, cell_sizes, column_sizes, cache=fitting.CACHE):
+    """Offset budget and least input pair of each comparator.
+
+    VH separates the +1 level at VDD from the slowest 0 level, and VL the settled 0 level at
+    VMID from the -1 level at VSS. Each threshold is trimmed into its window, so its margin is
+    half the window, and six sigma of offset must stay inside half the margin."""
+    vdd = spec["supply"]["vdd_v"]
+    select = cell_sizes["rs"]
+    slowest, _ = zero_level(spec, select.w_um, select.l_um, cache)
+    windows = {"high": vdd - slowest, "low": spec["read"]["vmid_v"]}
+    pairs = []
+    for side, kind in (("high", "nmos"), ("low", "pmos")):
+        card = fitting.pelgrom(kind)
+        budget = windows[side] * 1000 / 2 / 2 / OFFSET_SIGMAS
+        pair_sigma = budget * math.sqrt(PAIR_SHARE)
+        least = 2 * card.vt_mv_um ** 2 / pair_sigma ** 2
+        size = column_sizes[f"cmp_{side}"]["input"]
+        committed = math.sqrt(2) * card.vt_mv_um / math.sqrt(size.w_um * size.l_um)
+        pairs.append(Pair(side, kind, round(windows[side] * 1000, 1), round(budget, 2), round(least, 3),
+                          round(committed, 2)))
+    return pairs

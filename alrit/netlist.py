@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from . import ROOT, rowenc as encoder
+from . import ROOT, column, rowenc as encoder
 
 
 def um(value):
@@ -42,3 +42,21 @@ def rowslice(out, rows, columns, ports):
     encoders = [[f"{port}{row}" if port in numbered else port for port in encoder.PORTS] for row in range(rows)]
     return render("tcim_rowslice.spice.j2", out, name="tcim_rowslice", rows=rows, columns=columns, ports=ports,
                   encoders=encoders)
+
+
+TITLES = {
+    "tcim_precharge":    "RBL precharge",
+    "tcim_cmp_high":     "NMOS-input StrongARM comparator for VH, with its latch",
+    "tcim_cmp_low":      "PMOS-input StrongARM comparator for VL, with its latch",
+    "tcim_write_driver": "tri-state BL and BLB driver",
+}
+
+
+def periphery(cell, sizes, out, sizes_path="sizes/tcim.toml"):
+    """One cell of the column periphery; sizes is {table: {device: Size}}."""
+    return render("tcim_periphery.spice.j2", out, cell=cell, sizes=sizes[cell.table], title=TITLES[cell.name],
+                  sizes_path=sizes_path)
+
+
+def column_cell(out):
+    return render("tcim_column.spice.j2", out, ports=column.COLUMN_PORTS, cells=column.COLUMN_ORDER)

@@ -22,9 +22,9 @@ it. The findings come from reading the plan and from hand calculation, and no
 simulation was run for them. The figures in the failing cases are therefore
 hand estimates, and they are replaced by the results of the covering runs.
 
-The bitcell and the row encoder are built so far. A covering bench that does
-not exist yet is named as planned, and the status column says how much of the
-cover is built.
+The bitcell, the row encoder and the column periphery are built so far. A
+covering bench that does not exist yet is named as planned, and the status
+column says how much of the cover is built.
 
 2. Findings
 ===========
@@ -176,10 +176,12 @@ serious first. Sections cited are those of the architecture.
        minimum reset devices and a tail sized only for the decision time, and
        the guard placement of the thresholds relaxes their offset budget
        (Section 11.3).
-     - The 16x16 energy bench at tt with the comparators on a separate supply
-       source, compared once with a C V squared count of the extracted
-       comparator (planned).
-     - not yet built
+     - The comparator bench, with each comparator on its own supply source,
+       prints its energy per decision (the stretch row ``cmp_energy``), and
+       ``alrit energy`` compares it once with a C V squared count of the
+       extracted comparator. The 16x16 energy bench is planned.
+     - partly built: the comparators' energy and its count; the 16x16 energy
+       bench is not yet built
 
 3. Cases from a second reading
 ==============================
@@ -438,10 +440,11 @@ of the named bench on the layout of the time.
    * - E-6
      - RBL rises above VDD in a +1 read
      - RWL and PCH_B rising couple into a precharged RBL that nothing holds,
-       to about 1.24 V in the truth bench.
-     - None needed for the cell; the comparators' input range must reach it.
-     - The column-sensing benches (planned).
-     - not built yet, on the pending list with the comparators
+       to about 1.24 V in the truth bench, and the comparators' SAE edge
+       adds to it: 1.255 V at SAE in the column bench at ss_cold.
+     - None needed for the cell; the VH comparator's NMOS pair takes it.
+     - The column bench, which decodes every +1 read at the five corners.
+     - built
    * - E-7
      - An off pair of the encoder leaves a node that only leakage holds
      - The operating point of the benches failed on the extracted encoder,
@@ -453,10 +456,119 @@ of the named bench on the layout of the time.
      - The truth bench's own rows, which failed without it.
      - built
 
-7. Bitcell
-==========
+7. Findings while building the column periphery
+================================================
 
-The bitcell (tcim_bitcell) is the only block built so far. Its hold, write and
+The runs of the column periphery gave the findings in the table below. The
+figures marked schematic are from runs of the offset and comparator benches
+on the schematic at tt and ss_cold made while sizing, through the project's
+own ngspice runs with the kit's mismatch library and fixed seeds. The
+others are from the tcim_cell run of ``signoff run`` on the committed layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 25 16 10
+
+   * - ID
+     - Finding
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - K-1
+     - A latch set from the comparator's output nodes remembers its last
+       decision
+     - With the set devices gated straight by the output nodes, the offset
+       bench found the trip point 3.5 mV early on a rising ramp and 4.5 mV
+       early on a falling one (schematic), because the latch's state loads the
+       two output nodes unequally. A NAND latch on the output nodes decided in
+       favour of its state at 10 mV of overdrive.
+     - The output nodes drive only an inverter each, and one device behind
+       each inverter sets a latch of weak cross-coupled inverters. The rising
+       ramp then trips within its 1 mV step of the threshold (schematic).
+     - ``cmp_offset`` at every corner, and the mean of the mismatch rows.
+     - built
+   * - K-2
+     - The series latch pair, not the input pair, sets the offset
+     - The first sizing (2.0 um tail, 0.13 um latch channels) gave an offset
+       sigma of 29 mV over 19 samples for the VH comparator (schematic),
+       against a budget of 12.2 mV. A 10 mV threshold shift of M3 moved the
+       offset by 9 mV, as much as one of M1, because the input drains fall
+       within about 40 ps of SAE and the latch takes over before the input
+       pair has built a difference.
+     - Small tails (0.40 um and 1.00 um), longer latch channels (0.30 um and
+       0.20 um) and a 2.0 um pair in both comparators. Sigma is 11.4 mV and
+       15.3 mV over 16 samples (schematic), against 12.2 mV and 16.7 mV.
+     - ``cmp_offset_high_mc`` and ``cmp_offset_low_mc`` over 8 samples.
+     - built
+   * - K-3
+     - The extracted comparators never changed their output
+     - On the first layout D1 coupled 1.34 fF to SAE and D2 0.14 fF, in the
+       extracted tcim_cmp_high, and D1 1.24 fF to SAEB in tcim_cmp_low. The
+       SAE edge lifted D1 at each decision, and QH stayed 0 over a ramp of
+       200 mV either side of VH.
+     - The generator routes one half of each comparator and draws its mirror
+       image for the partner nets, with the clock drawn alike on both sides
+       and the cross-coupled nets crossing in a window on the axis.
+     - ``cmp_offset`` on the extracted cells, and the coupling of each pair
+       node compared with its partner's.
+     - partly built: the VH comparator's systematic offset is 2.25 to
+       6.75 mV, the VL comparator's -18.75 to -27.75 mV against 12 mV, on
+       the pending list
+   * - K-4
+     - The offset budget costs decision time
+     - A tail small enough for the offset budget lets the input pair work
+       longer but slows the decision: 665 ps at ss_cold at 10 mV overdrive
+       (schematic), against 350 ps for the comparator and the latch in the
+       read-access split. The fast first sizing decided in 547 ps and a latch
+       set from the output nodes in 331 ps (schematic), both with the offset
+       of K-1 or K-2. The 5 ns read access limit still holds, since the split
+       plans 3.0 ns at ss_cold. After extraction, with the wiring of the
+       symmetric layout on the output nodes, the slower comparator takes
+       798 to 1224 ps over the five corners.
+     - None yet. A preamplifier or a double-tail comparator would separate
+       gain from regeneration; a first double-tail draft on the schematic
+       showed 19 mV of systematic offset and is not pursued here.
+     - ``cmp_decision`` at every corner.
+     - open, on the pending list with its figure
+   * - K-5
+     - One decision draws about 3 fC from the threshold net
+     - The 2.0 um input pair that the offset needs moves its gate charge at
+       each decision. Seventeen comparators would move a 1.2 pF threshold net
+       by about 40 mV, past half a 25 mV trim step.
+     - None in the comparator. The ladder's decoupling is sized from the
+       extracted figure, or its taps are isolated from the kickback (C-5).
+     - ``cmp_kickback`` at every corner; the ladder's kickback bench is not
+       yet built.
+     - open, on the pending list with the ladder
+   * - K-6
+     - KLU stops at the first time point of the extracted column
+     - With ``.option klu`` the column bench on the extracted tcim_column
+       and array stopped with a time step too small at time zero, on the
+       branch of a word-line source.
+     - The column bench runs with the default solver, in about 30 s.
+     - The column bench's own rows.
+     - built
+   * - K-7
+     - The output latch completes a change through its weak side
+     - Each side of the latch is set by one strong device, and the other
+       side follows through a hold inverter that the set device must
+       overpower. At ss_cold a fall of QL after extraction takes 1224 ps,
+       and the column bench, which read QL 1.0 ns after SAE, found the two
+       -1 reads at 0.94 V and 0.79 V. With the VL set devices at 0.60 um
+       QL stalled at 0.63 V at tt.
+     - The VL set devices are 1.20 um and its hold NMOS 0.15/0.30 um. The
+       column bench reads QH and QL just before SAE falls, 1.45 ns after
+       it. A latch that drives both of its sides, or a NAND and NOR latch,
+       would remove the ratio.
+     - ``column_decode`` and ``cmp_decision`` at every corner.
+     - partly built: decoded at the five corners, the decision time open
+
+8. Blocks built
+===============
+
+The bitcell (tcim_bitcell), the row encoder (tcim_rowenc) and the column
+periphery (tcim_column) are built so far. The bitcell's hold, write and
 read-disturb rows (hold_snm, write_trip and read_disturb) are run by the
 tcim_cell sign-off configuration on the extracted layout at five corners (tt,
 ss_cold, ff_hot, sf_cold and fs_hot) and over 8 mismatch samples at tt. The

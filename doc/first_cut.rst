@@ -136,3 +136,95 @@ committed layout, the fastest edge is 246 ps (LP falling to VMID on the
 holds. The row-current bench at ss_cold gives a rise of LP at the far cell of
 11.7 mV, against 11.5 mV from the equations for the same device and line
 (12.8 mV with the 10 ohm budgeted for the encoder's wiring).
+
+7. Comparators
+==============
+
+Each column has two StrongARM comparators clocked by SAE. The VH comparator
+has an NMOS input pair and the VL comparator a PMOS pair. Each is followed by
+an inverter on either output node and a latch of two weak cross-coupled
+inverters, set by one device on either side. The comparator's output nodes
+see only the inverter gates, so the state that the latch holds does not load
+one side more than the other. A latch set straight from the output nodes
+remembered its last decision by about 4 mV in the offset bench on the
+schematic, and a NAND latch loaded from the output nodes by its state decided
+in favour of that state at 10 mV of overdrive.
+
+Each threshold is trimmed into the window between the two levels that it
+separates, so its margin is half that window, and six sigma of offset must
+stay inside half the margin. VH separates the +1 level at VDD from the
+slowest 0 level at the nominal sense time, which the equations of the read
+port put at 0.907 V at ss_cold (the truth bench found 0.906 V). VL separates
+the -1 level at VSS from the 0 level, which settles at VMID at the fast
+corners. The input pair is given half of the offset variance, and its least
+area follows from the kit's mismatch card, 3.9 mV um for sg13_lv_nmos and
+2.2 mV um for sg13_lv_pmos for one device, so that a pair has the square root
+of two times more. The budgets are listed in the table below, as
+``alrit firstcut`` prints them.
+
+==========  ==========  ============  ===============  ==================
+Comparator  Window      Sigma budget  Least W L        Committed pair
+==========  ==========  ============  ===============  ==================
+VH, NMOS    293 mV      12.2 mV       0.41 um2         2.00/0.21 um
+VL, PMOS    400 mV      16.7 mV       0.07 um2         2.00/0.20 um
+==========  ==========  ============  ===============  ==================
+
+The rest of the comparator adds to the offset. A 10 mV rise of the threshold
+of one device of each pair, applied by a gate source on the schematic at tt,
+moved the offset of the ramp bench by the factors in the table below, to the
+1.5 mV step of the ramp. The cross-coupled pair in series with the input pair
+(M3 and M4) is hardly attenuated, because the input drains fall within about
+40 ps of SAE and the latch takes over before the input pair has built much of
+a difference. The latch pairs were therefore given longer channels than the
+minimum, and the VL comparator a larger input pair than its budget asks for.
+
+==========================  ====================  ====================
+Pair                        VH comparator         VL comparator
+==========================  ====================  ====================
+Input, M1 and M2            0.9                   0.9
+Series latch, M3 and M4     0.9                   0.9
+Load latch, M5 and M6       0.3                   0.6
+==========================  ====================  ====================
+
+With the card's threshold term these factors give a sigma of 12.2 mV for the
+VH comparator and 10.7 mV for the VL comparator. Over 16 samples on the
+schematic at tt, run while sizing, the offset bench gave 11.4 mV and 15.3 mV.
+The card's current-factor and geometry terms, which this count leaves out,
+are the likely cause of the excess in the PMOS comparator, whose latch
+devices are short. The first sizing, with a 2.0 um tail and latch devices of
+0.13 um, gave 29 mV over 19 samples for the VH comparator. Its tail let the
+input drains fall so fast that the latch decided almost alone, so the tails
+are now small (0.40 um and 1.00 um), and the decision time pays for it.
+Section 8 gives the figures on the extracted layout.
+
+The test of the offset bench raises the threshold of one input device by
+20 mV on the schematic. The offset of that comparator follows within 3 mV,
+with the sign of the input it belongs to, and the other comparator stays
+within 3 mV of zero, as the input-referred scale of the bench requires. The
+equations give no decision time yet.
+
+8. Column rows
+==============
+
+The project's rows of the column periphery and the source of each limit are
+listed in the table below. The short form runs each at its five corners on
+the extracted cells, and the mismatch rows over 8 samples at tt.
+
+=====================  ===========  ===================================================
+Row                    Limit        Derivation
+=====================  ===========  ===================================================
+cmp_offset             12 mV        the VH comparator's sigma budget, left to the
+                                    systematic offset at every corner
+cmp_offset_high_mc     +-36 mV      mean and three sigma inside half of the six sigma
+                                    budget of Section 7 (12.2 mV)
+cmp_offset_low_mc      +-50 mV      the same for the VL comparator (16.7 mV)
+cmp_decision           350 ps       comparator decision and latch at ss and -40 C in
+                                    the read-access split (0.25 ns and 0.10 ns)
+cmp_kickback           0.88 fC      17 decisions move the 1.2 pF threshold net of the
+                                    threshold budget by less than half a 25 mV step
+cmp_energy (stretch)   22 fJ        the 100 fJ stretch row per column, less 36 fJ of
+                                    RBL recharge and 20 fJ of shared lines, for two
+                                    comparators with their latches
+column_decode          0 errors     every write and read of the column decoded right
+column_margin          0 mV         RBL inside the window of its product at SAE
+=====================  ===========  ===================================================

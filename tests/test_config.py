@@ -262,7 +262,7 @@ def test_missing_kit_key_fails(tmp_path):
     assert_names(error, path, "kit")
 
 
-@pytest.mark.parametrize("table", ["supply", "read", "column", "row", "vmid", "cell", "limits"])
+@pytest.mark.parametrize("table", ["supply", "read", "column", "row", "vmid", "reference", "cell", "limits"])
 def test_missing_spec_table(tmp_path, table):
     data = committed(SPEC)
     del data[table]

@@ -334,3 +334,29 @@ def test_stale_or_garbled_cache_is_fitted_again(tmp_path, text):
     assert stored.is_file()
     stored.write_text(text)
     assert fit.fit("nmos", 0.5, 0.13, "tt", 27, cache=tmp_path) == fresh
+
+
+# ----------------------------------------------------------------------
+# Comparator pairs
+# ----------------------------------------------------------------------
+
+def test_committed_input_pairs_meet_their_offset_budget():
+    spec = config.read_spec(benchrun.ROOT / "specs/tcim.toml")
+    column = config.read_column(benchrun.ROOT / "sizes/tcim.toml")
+    pairs = equations.comparator_pairs(spec, config.read_sizes(benchrun.ROOT / "sizes/tcim.toml"), column)
+    for pair in pairs:
+        size = column[f"cmp_{pair.side}"]["input"]
+        assert size.w_um * size.l_um >= pair.least_wl_um2
+        assert pair.sigma_mv <= pair.sigma_budget_mv * equations.PAIR_SHARE ** 0.5
+    high = {pair.side: pair for pair in pairs}["high"]
+    assert high.window_mv == pytest.approx(1000 * (spec["supply"]["vdd_v"] - 0.906), abs=5)
+
+
+def test_a_narrower_window_asks_for_a_larger_pair():
+    spec = config.read_spec(benchrun.ROOT / "specs/tcim.toml")
+    sizes, column = config.read_sizes(benchrun.ROOT / "sizes/tcim.toml"), config.read_column(benchrun.ROOT / "sizes/tcim.toml")
+    wide = {pair.side: pair for pair in equations.comparator_pairs(spec, sizes, column)}
+    spec["read"]["vmid_v"] = spec["read"]["vmid_v"] / 2
+    narrow = {pair.side: pair for pair in equations.comparator_pairs(spec, sizes, column)}
+    assert narrow["low"].sigma_budget_mv == pytest.approx(wide["low"].sigma_budget_mv / 2, abs=0.01)
+    assert narrow["low"].least_wl_um2 == pytest.approx(4 * wide["low"].least_wl_um2, rel=0.02)

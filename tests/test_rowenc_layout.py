@@ -11,13 +11,14 @@ import pytest
 from alrit import ROOT
 from alrit import rowenc as encoder
 from alrit.config import read_rowenc, read_sizes
-from alrit.layout import array, bitcell, kit, rowenc, rowslice
+from alrit.layout import array, bitcell, kit, route, rowenc, rowslice
 from alrit.layout.draw import ACT_SPACE, HEIGHT, RAIL, LayoutError
 from alrit.layout.export import write_gds
 
+from .views import labels, region, texts
+
 SIZES = ROOT / "sizes/tcim.toml"
 PORTS = {"A": 50, "B": 50, "VMID": 50, "SEL": 10, "LP": 30, "LN": 30, "VDD": 8, "VSS": 8}
-PIN, LABEL = 2, 25
 BOUNDARY = (189, 4)
 
 
@@ -34,27 +35,6 @@ def built(drawn, tmp_path_factory):
     layout = db.Layout()
     layout.read(str(path))
     return drawn[1], layout, layout.top_cells()[0]
-
-
-def region(layout, cell, layer, datatype=0):
-    index = layout.find_layer(layer, datatype)
-    return db.Region() if index is None else db.Region(cell.shapes(index)).merged()
-
-
-def labels(layout, cell, layer):
-    """{text: pin boxes under it} of the labels on layer."""
-    index = layout.find_layer(layer, LABEL)
-    pins = region(layout, cell, layer, PIN)
-    found = {}
-    for shape in ([] if index is None else cell.shapes(index).each()):
-        if shape.is_text():
-            found[shape.text_string] = [pin.bbox() for pin in pins.each() if pin.bbox().contains(shape.text_pos)]
-    return found
-
-
-def texts(layout, cell):
-    return sorted(shape.text_string for index in layout.layer_indexes() if layout.get_info(index).datatype == LABEL
-                  for shape in cell.shapes(index).each() if shape.is_text())
 
 
 def cell_tracks():
@@ -219,11 +199,11 @@ def test_select_gates_share_their_nmos_diffusion_alone(drawn):
 def test_drawing_keeps_its_spacings(built):
     _, _, cell = built
 
-    assert rowenc.spacing_errors(cell) == []
+    assert route.spacing_errors(cell) == []
 
 
 def test_router_refuses_metal_of_one_net_corner_to_corner():
-    assert rowenc.Shapes([STRIP]).clashes([BESIDE]) is None
+    assert route.Shapes([STRIP]).clashes([BESIDE]) is None
 
 
 def test_spacing_check_finds_metal_corner_to_corner():
@@ -232,13 +212,13 @@ def test_spacing_check_finds_metal_corner_to_corner():
     for shape in (STRIP, BESIDE):
         cell.shapes(layout.layer(*kit.LAYERS["Metal1"])).insert(db.Box(*shape.box))
 
-    assert rowenc.spacing_errors(cell) == ["Metal1 closer than 180 nm at (19.892, 2.957) um"]
+    assert route.spacing_errors(cell) == ["Metal1 closer than 180 nm at (19.892, 2.957) um"]
 
 
 def test_path_crowding_its_own_via_is_searched_again():
-    steps = [("first", rowenc._via(2, 1000, 1130, net="A")), ("second", rowenc._via(2, 1255, 1130, net="A"))]
+    steps = [("first", route.via(2, 1000, 1130, net="A")), ("second", route.via(2, 1255, 1130, net="A"))]
 
-    assert rowenc._crowded(steps) == "second"
+    assert route.crowded(steps) == "second"
 
 
 # ----------------------------------------------------------------------

@@ -9,10 +9,11 @@ from . import bitcell
 from .draw import HEIGHT, RAIL, SITE
 
 
-def draw(sizes, rows=2, columns=2, driven=False):
+def draw(sizes, rows=2, columns=2, driven=False, sensed=False):
     """An array of tcim_bitcell with every other row mirrored onto the shared rail, and the bitcell.
 
-    driven puts the ports of the row lines at the left end, where a driver abuts, so that the
+    driven puts the ports of the row lines at the left end, where a driver abuts, and sensed
+    those of the bitlines at the bottom end, where the column periphery abuts, so that the
     extracted netlist keeps the resistance along them."""
     cell, plan = bitcell.draw(sizes)
     width, height = plan.width, HEIGHT
@@ -39,7 +40,7 @@ def draw(sizes, rows=2, columns=2, driven=False):
     for column in range(columns):
         for net, key in (("BL", "c0"), ("BLB", "c4"), ("RBL", "r2")):
             middle = column * width + plan.x[key]
-            pin("Metal4", f"{net}{column}", middle - 100, 0, middle + 100, rows * height)
+            pin("Metal4", f"{net}{column}", middle - 100, 0, middle + 100, SITE if sensed else rows * height)
 
     # Rails: VSS at even multiples of the row height, VDD at odd ones
     for level in range(rows + 1):

@@ -8,7 +8,8 @@ import klayout.db as db
 
 from . import kit
 
-TRANSFORMS = {"R0": db.Trans.R0, "MX": db.Trans.M0, "MY": db.Trans.M90, "R180": db.Trans.R180}
+TRANSFORMS = {"R0": db.Trans.R0, "MX": db.Trans.M0, "MY": db.Trans.M90, "R90": db.Trans.R90, "R180": db.Trans.R180,
+              "R270": db.Trans.R270}
 
 
 def _layer(layout, name, purpose):

@@ -17,17 +17,24 @@ Sign-off runs with `make signoff`, which builds from source and runs
 `signoff run` on every CI configuration (today `signoff/tcim_cell.toml`).
 `make signoff-full` runs the release form `signoff/tcim_cell_full.toml`,
 which CI does not run. `alrit firstcut` prints the sizes that the equations
-give for the read port and the encoder's level devices beside the committed
-ones; it runs short ngspice fits and caches them under `build/fit`.
+give for the read port, the encoder's level devices and the comparator input
+pairs beside the committed ones; it runs short ngspice fits and caches them
+under `build/fit`. Two commands read the extracted netlists of the last
+sign-off run. `alrit energy` sets each comparator's energy per decision in
+the comparator bench against a C V squared count of its nodes, and
+`alrit crossing --process ss --temp -40 --vdd 1.08` runs the column bench at a
+corner that the configurations do not hold.
 
 ## 2. Design
 
 alrit sizes and generates a ternary-weight compute-in-memory SRAM on IHP
-SG13G2. Two blocks are built so far, each carried from the committed sizes
+SG13G2. Three blocks are built so far, each carried from the committed sizes
 through netlist, layout, extraction and sign-off. tcim_bitcell is a 9T cell
 with a 6T write block and a pass-transistor XNOR read port. tcim_rowenc, one
 per array row, drives the cell row's LP and LN to VDD, VMID or VSS from the
 ternary input A, B and parks both at VDD when its row is not selected.
+tcim_column, one under every array column, precharges RBL, senses it against
+VH and VL and drives BL and BLB for a write.
 
 The encoder decodes A and B with pass gates controlled by A, A_bar, B and
 B_bar, gates the result with SEL, and passes each level to each line through
@@ -46,6 +53,21 @@ ramp and couple into them. Its levels are given in the table below.
 | 1   | 0 | 1 | -0    | VMID | VMID |
 | 1   | 1 | 0 | +0    | VMID | VMID |
 | 1   | 1 | 1 | +1    | VDD  | VSS  |
+
+The column periphery is four cells under each array column, from the array
+down: the write driver, the RBL precharge device, the VH comparator and the
+VL comparator. The write driver drives BL to DIN and BLB to its complement
+while WE is high and leaves both floating otherwise. Each comparator is a
+StrongARM clocked by SAE, with an NMOS input pair for VH and a PMOS pair for
+VL, followed by a latch that holds the result until the next SAE. The outputs
+are decoded as in the table below.
+
+| Product | QH | QL |
+|---------|----|----|
+| +1      | 1  | 1  |
+| 0       | 0  | 1  |
+| -1      | 0  | 0  |
+| invalid | 1  | 0  |
 
 ## 3. Tools
 
@@ -113,12 +135,30 @@ tcim_bitcell_1x17 are the rows of the 8x8 and 16x16, with their row-line
 ports at the driven end so that the extraction keeps the line resistance.
 They load the encoder in the edge bench.
 
+The column periphery cells are rows 3.84 um high, the width of the bitcell,
+turned by 90 degrees under the array column. tcim_column stacks them in the
+order of the array edge down and abuts a copy of itself unmirrored, so a
+macro places one under every column. Its ports are listed in the table
+below. tcim_column_2x abuts two columns and is signed off beside it.
+
+| Port                   | Layer  | Place                                          |
+|------------------------|--------|------------------------------------------------|
+| BL, BLB, RBL           | Metal4 | top edge, at the bitcell's bitline positions   |
+| WE, PCH_B, SAE, VH, VL | Metal4 | across the column, edge to edge, shared by all columns |
+| DIN, QH, QL            | Metal3 | bottom edge                                    |
+| VDD, VSS               | Metal1 and Metal4 | rails along the edges, straps across the foot |
+
+tcim_bitcell_16x1 is one column of 16 cells with its bitline ports at the
+bottom end, where the column periphery abuts, for the column bench.
+
 ## 6. Benches
 
-The benches are listed in the table below. truth, edge and rowcurrent are
-rendered from `specs/tcim.toml` by `alrit build`; the others are written by
-hand. Until the regulator exists, VMID in the encoder benches is a source
-with the output resistance budgeted for it (100 ohm) and its 6.5 pF.
+The benches are listed in the table below. hold, write and disturb are
+written by hand, and the others are rendered from `specs/tcim.toml` by
+`alrit build`. Until the regulator and the ladder exist, VMID is a source
+with the output resistance budgeted for the regulator (100 ohm) and its
+6.5 pF, and in the column bench VH and VL each have 1.2 pF behind the
+resistance that settles them in 2 ns.
 
 | Bench      | Circuit                                            | Figures                          |
 |------------|----------------------------------------------------|----------------------------------|
@@ -128,6 +168,9 @@ with the output resistance budgeted for it (100 ohm) and its 6.5 pF.
 | truth      | a column of 16 cells, two rows through encoders, the eight rows of Table 1 at the nominal sense time | errors, margin_mv and a margin per product |
 | edge       | encoders on the rows of 9 and 17 cells             | min_ps, settle_ps, disturb_mv    |
 | rowcurrent | a 0 read of 17 cells, all +1 and checkerboard, at ss_cold | lp_rise_mv, LP, LN and every RBL at the sense time |
+| offset     | both comparators, RBL on a slow ramp across each threshold | offset_high_mv, offset_low_mv, offset_mv |
+| comparator | both comparators, 10 mV above and below each threshold, own supplies | decision_ps, kickback_fc, energy_fj |
+| column     | tcim_bitcell_16x1 on tcim_column: two writes through the driver, then the eight rows of Table 1 | errors, margin_mv |
 
 ## 7. Repository
 
@@ -138,7 +181,7 @@ with the output resistance budgeted for it (100 ohm) and its 6.5 pF.
 | sizes/      | committed device sizes                               |
 | templates/  | jinja2 templates of the netlists and benches         |
 | cells/      | netlists generated from the templates                |
-| benches/    | ngspice testbenches, three rendered by alrit build   |
+| benches/    | ngspice testbenches, most rendered by alrit build    |
 | signoff/    | configurations, locked limits and the pending list   |
-| doc/        | first-cut calculation, design review                 |
+| doc/        | first-cut calculation, design review, reports        |
 | tests/      | tests, with cases/, fixtures/ and faults/            |
