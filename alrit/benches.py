@@ -310,9 +310,9 @@ def comparator(spec, out):
     edge = read["edge_ps"] / 1000
     half = CMP_PERIOD_NS / 2
 
-    # SAE: one long decision for the search, and the same edges for the decisions after it
+    # RBL one decision well below the trip point, then the overdrive steps
     sae, first = _clock(spec, DECISIONS + 1)
-    waves = {"sae": str(sae)}
+    waves = {}
     for node, trip in (("rblh", "vh+trip_high"), ("rbll", "vl+trip_low")):
         points = [(0.0, f"{{{trip}-drive*{SPAN_MV / 1000}}}")]
         for index in range(DECISIONS):
@@ -336,7 +336,7 @@ def comparator(spec, out):
     return netlist.render(
         "benches/comparator.sp.j2", out, vdd=spec["supply"]["vdd_v"], vh=read["vh_v"], vl=read["vl_v"],
         decisions=DECISIONS, overdrive_mv=OVERDRIVE_MV, span_mv=SPAN_MV, steps=SEARCH_STEPS,
-        wave={"sae_search": str(search), "sae": str(sae), "rblh": waves["rblh"], "rbll": waves["rbll"]},
+        wave=dict(waves, sae=str(sae), sae_search=str(search)),
         load_ff=LOAD_FF, step_ps=CMP_STEP_PS, search_ns=round(CMP_START_NS + SEARCH_HELD_NS + 0.2, 4),
         read_ns=round(CMP_START_NS + SEARCH_HELD_NS - 0.05, 4),
         stop_ns=round(CMP_START_NS + (DECISIONS + 1) * CMP_PERIOD_NS, 4), decision_list=decisions, kicks=kicks,

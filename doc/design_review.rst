@@ -178,8 +178,11 @@ serious first. Sections cited are those of the architecture.
        (Section 11.3).
      - The comparator bench, with each comparator on its own supply source,
        prints its energy per decision (the stretch row ``cmp_energy``), and
-       ``alrit energy`` compares it once with a C V squared count of the
-       extracted comparator. The 16x16 energy bench is planned.
+       ``alrit energy`` compared it once with a C V squared count of the
+       extracted comparator, which accounts for 91% of it at tt (report
+       Column periphery on its extracted layout, Section 2). The comparators
+       take 83 fJ and 98 fJ there, so the split misses the stretch row by
+       more than the plan feared. The 16x16 energy bench is planned.
      - partly built: the comparators' energy and its count; the 16x16 energy
        bench is not yet built
 

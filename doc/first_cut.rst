@@ -195,7 +195,8 @@ devices are short. The first sizing, with a 2.0 um tail and latch devices of
 0.13 um, gave 29 mV over 19 samples for the VH comparator. Its tail let the
 input drains fall so fast that the latch decided almost alone, so the tails
 are now small (0.40 um and 1.00 um), and the decision time pays for it.
-Section 8 gives the figures on the extracted layout.
+The report Column periphery on its extracted layout gives the figures after
+extraction.
 
 The test of the offset bench raises the threshold of one input device by
 20 mV on the schematic. The offset of that comparator follows within 3 mV,
@@ -208,7 +209,9 @@ equations give no decision time yet.
 
 The project's rows of the column periphery and the source of each limit are
 listed in the table below. The short form runs each at its five corners on
-the extracted cells, and the mismatch rows over 8 samples at tt.
+the extracted cells, and the mismatch rows over 8 samples at tt. In the
+tcim_cell run of commit 27058c8 the VL comparator's systematic offset, the
+decision time and the kickback missed their rows, and the others were met.
 
 =====================  ===========  ===================================================
 Row                    Limit        Derivation

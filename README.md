@@ -138,7 +138,7 @@ They load the encoder in the edge bench.
 The column periphery cells are rows 3.84 um high, the width of the bitcell,
 turned by 90 degrees under the array column. tcim_column stacks them in the
 order of the array edge down and abuts a copy of itself unmirrored, so a
-macro places one under every column. Its ports are listed in the table
+macro places one under every column. It is 3.84 um wide and 53.71 um tall. Its ports are listed in the table
 below. tcim_column_2x abuts two columns and is signed off beside it.
 
 | Port                   | Layer  | Place                                          |
