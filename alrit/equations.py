@@ -99,6 +99,13 @@ def weak(stack, c_ff, line, time_ns, sigmas, pelgrom):
     return discharge(stack.shifted(**shifts), c_ff, line, time_ns), nominal
 
 
+def _column_stack(spec, width_um, length_um, process, temp, cache):
+    """The read stack of RS and RP or RN at one corner, and the RBL capacitance it discharges."""
+    device = fitting.fit("nmos", width_um, length_um, process, temp, cache)
+    precharge = fitting.fit("pmos", spec["column"]["precharge_w_um"], 0.13, process, temp, cache)
+    return Stack(device, device, spec["supply"]["vdd_v"]), rbl_capacitance(spec, device, precharge)
+
+
 @dataclass(frozen=True)
 class ReadPort:
     width_um: float
@@ -115,7 +122,6 @@ def read_port(spec, length_um=0.13, widest_um=0.53, cache=fitting.CACHE):
     A stack weak by read.weak_sigma must be there by the slow sense time, and the nominal stack
     by the nominal sense time, both with the row line at VMID plus the allowed LP rise."""
     read, row = spec["read"], spec["row"]
-    vdd = spec["supply"]["vdd_v"]
     line = read["vmid_v"] + row["lp_rise_max_mv"] / 1000
     target = read["vh_v"] - read["sense_margin_mv"] / 1000
     pelgrom = fitting.pelgrom("nmos")
@@ -124,10 +130,7 @@ def read_port(spec, length_um=0.13, widest_um=0.53, cache=fitting.CACHE):
     def check(width):
         worst = None
         for name, process, temp in corners:
-            device = fitting.fit("nmos", width, length_um, process, temp, cache)
-            precharge = fitting.fit("pmos", spec["column"]["precharge_w_um"], 0.13, process, temp, cache)
-            stack = Stack(device, device, vdd)
-            c_ff = rbl_capacitance(spec, device, precharge)
+            stack, c_ff = _column_stack(spec, width, length_um, process, temp, cache)
             weak_v, _ = weak(stack, c_ff, line, read["sense_slow_ns"], read["weak_sigma"], pelgrom)
             nominal_v = discharge(stack, c_ff, line, read["sense_ns"])
             result = ReadPort(width, length_um, name, weak_v, nominal_v, c_ff)
@@ -233,14 +236,11 @@ class Pair:
 def zero_level(spec, width_um, length_um, cache=fitting.CACHE):
     """Highest RBL of a nominal 0 read at the nominal sense time over the corners, and its corner."""
     read, row = spec["read"], spec["row"]
-    vdd = spec["supply"]["vdd_v"]
     line = read["vmid_v"] + row["lp_rise_max_mv"] / 1000
     found = []
     for name, process, temp in _corners(spec):
-        device = fitting.fit("nmos", width_um, length_um, process, temp, cache)
-        precharge = fitting.fit("pmos", spec["column"]["precharge_w_um"], 0.13, process, temp, cache)
-        c_ff = rbl_capacitance(spec, device, precharge)
-        found.append((discharge(Stack(device, device, vdd), c_ff, line, read["sense_ns"]), name))
+        stack, c_ff = _column_stack(spec, width_um, length_um, process, temp, cache)
+        found.append((discharge(stack, c_ff, line, read["sense_ns"]), name))
     return max(found)
 
 
