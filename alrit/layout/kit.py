@@ -5,6 +5,7 @@
 import functools
 import os
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -51,7 +52,17 @@ def library():
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
     import pya  # noqa: F401  The kit's PCell code imports pya by this name.
-    import sg13g2_pycell_lib  # noqa: F401
+
+    # The kit writes each PCell's preprocessed code to a fixed name in the temporary folder and
+    # deletes it after loading, so two builds loading at once remove each other's files. Each
+    # load gets a folder of its own.
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="alrit-pcells-") as folder:
+        tempfile.tempdir = folder
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = shared
     found = db.Library.library_by_name(CELL_LIBRARY)
     if found is None:
         raise KitError(f"the kit did not register the library {CELL_LIBRARY}")
