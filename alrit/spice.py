@@ -10,7 +10,8 @@ from pathlib import Path
 from .config import KITS
 
 NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE  = re.compile(rf"(?m)^[ \t]*(\w+)[ \t]*=[ \t]*({NUMBER})(?:[ \t]+(?:at|from|with)[ \t]*=.*)?[ \t]*$")
+# A control block prints a vector of another plot with the plot's name in front (tran1.name)
+FIGURE  = re.compile(rf"(?m)^[ \t]*(?:[a-z]+\d+\.|const\.)?(\w+)[ \t]*=[ \t]*({NUMBER})(?:[ \t]+(?:at|from|with)[ \t]*=.*)?[ \t]*$")
 FAILURE = re.compile(r"(?m)^\s*(?:Error|ERROR|error:|\.?meas\b.*\bfailed)")
 TAIL    = 2000
 

@@ -101,3 +101,21 @@ echo "garbled = "
 def test_figures_are_read_by_name(tmp_path):
     figures = spice.run(tmp_path, "figures", FIGURES)
     assert figures == pytest.approx({"low": 0.3, "high": 0.7})
+
+
+PLOTS = """* plots  a vector of the constant plot printed beside one of a transient
+Va a 0 0.3
+.control
+let kept = 2
+tran 1n 2n
+let late = 5
+print kept late
+.endc
+.end
+"""
+
+
+@pytest.mark.slow
+def test_figures_drop_the_plot_name(tmp_path):
+    figures = spice.run(tmp_path, "plots", PLOTS)
+    assert figures == pytest.approx({"kept": 2, "late": 5})
