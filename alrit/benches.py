@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass
 
-from . import netlist
+from . import netlist, reference
 
 # (A, B) of the inputs -1, -0, +0 and +1, in the order of Table 1
 INPUTS = {"m1": (0, 0), "m0": (0, 1), "p0": (1, 0), "p1": (1, 1)}
@@ -17,13 +17,14 @@ def nested(function, terms):
     return terms[0] if len(terms) == 1 else f"{function}({terms[0]}, {nested(function, terms[1:])})"
 
 
-def margin(product, level):
-    """Distance of a level inside the window of a product; negative when it decodes wrong."""
+def margin(product, level, vh="vh", vl="vl"):
+    """Distance of a level inside the window of a product; negative when it decodes wrong. vh and
+    vl name the thresholds, parameters or measures."""
     if product == 1:
-        return f"{level} - vh"
+        return f"{level} - {vh}"
     if product == -1:
-        return f"vl - {level}"
-    return f"min(vh - {level}, {level} - vl)"
+        return f"{vl} - {level}"
+    return f"min({vh} - {level}, {level} - {vl})"
 
 
 class Wave:
@@ -217,6 +218,12 @@ class RowRead:
     slow_ns: float
 
 
+def _set_point(spec):
+    """VREF at the ratio of the VMID tap, for benches that leave the ladder out."""
+    taps = reference.taps(spec)
+    return round(spec["supply"]["vdd_v"] * taps.vref / taps.units, 6)
+
+
 def rowcurrent(spec, out):
     read, column, row = spec["read"], spec["column"], spec["row"]
     vdd = spec["supply"]["vdd_v"]
@@ -229,7 +236,7 @@ def rowcurrent(spec, out):
     return netlist.render(
         "benches/rowcurrent.sp.j2", out, columns=row["columns"], patterns=PATTERNS, vdd=vdd,
         vmid=read["vmid_v"], edge_ps=read["edge_ps"], c_column_ff=column_load(spec),
-        precharge_w_um=column["precharge_w_um"], r_out_ohm=spec["vmid"]["r_out_ohm"], c_pf=spec["vmid"]["c_pf"],
+        precharge_w_um=column["precharge_w_um"], vref=_set_point(spec),
         line_ohm=row["line_ohm_per_cell"], period_ns=ROW_PERIOD_NS, wave={name: str(wave) for name, wave in waves.items()},
         reads=reads, stop_ns=len(ROW_INPUTS) * ROW_PERIOD_NS, rise=nested("max", rises), spine=nested("max", spines),
         sense_ns=read["sense_ns"], slow_ns=read["sense_slow_ns"],
@@ -354,6 +361,7 @@ RWL_HELD_NS = 0.3     # RWL held past SAE
 SAE_HELD_NS = 1.5
 LATCHED_NS = 1.45     # outputs read this long after SAE, just before it falls
 COLUMN_STEP_PS = 20
+COLUMN_MAX_STEP_PS = 100
 LEVELS = {"m1": ("vss", "vdd"), "m0": ("mid", "mid"), "p0": ("mid", "mid"), "p1": ("vdd", "vss")}
 DECODE = {1: (1, 1), 0: (0, 1), -1: (0, 0)}
 
@@ -415,17 +423,15 @@ def column(spec, out):
         qh, ql = DECODE[product]
         label = f"{weight}_{name}"
         reads.append(ColumnRead(label, round(sense + edge / 2, 4), round(sense + LATCHED_NS, 4),
-                                margin(product, label), qh, ql))
+                                margin(product, label, f"h_{label}", f"l_{label}"), qh, ql))
 
     start = [1 if row % 2 == 0 else -1 for row in range(rows)]
     start[plus_row], start[minus_row] = -1, 1
     return netlist.render(
         "benches/column.sp.j2", out, rows=rows, plus_row=plus_row, minus_row=minus_row, vdd=vdd, vmid=vmid,
-        vh=read["vh_v"], vl=read["vl_v"], ramp_ps=read["line_ramp_ps"],
-        r_ref_ohm=round(spec["reference"]["settle_ns"] / spec["reference"]["c_pf"] * 1000),
-        c_ref_pf=spec["reference"]["c_pf"], r_mid_ohm=spec["vmid"]["r_out_ohm"], c_mid_pf=spec["vmid"]["c_pf"],
+        ramp_ps=read["line_ramp_ps"], codes=reference.code_levels(spec),
         load_ff=LOAD_FF, waves={name: str(wave) for name, wave in waves.items()},
-        start=start, step_ps=COLUMN_STEP_PS, stop_ns=round((2 + len(order)) * COLUMN_PERIOD_NS, 4),
+        start=start, step_ps=COLUMN_STEP_PS, max_step_ps=COLUMN_MAX_STEP_PS, stop_ns=round((2 + len(order)) * COLUMN_PERIOD_NS, 4),
         written_ns=round(written, 4), reads=reads, errors=" + ".join(f"e_{read.name}" for read in reads),
         margin=nested("min", [f"m_{read.name}" for read in reads]))
 

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import ROOT, benches, column, config, netlist, spice
+from . import ROOT, benches, column, config, netlist, reference, refbenches, spice
 
 
 ROW_LOADS = (9, 17)         # one-row arrays, the row load of the 8x8 and 16x16 encoder benches
@@ -34,10 +34,22 @@ def build(args):
     for part in column.CELLS:
         netlist.periphery(part, periphery_sizes, cells / f"{part.name}.spice", sizes_path=_shown(args.sizes))
     netlist.column_cell(cells / "tcim_column.spice")
+    reference_sizes = config.read_reference(args.sizes)
+    try:
+        ladder, string = reference.ladder(spec, reference_sizes["decoupling"])
+    except ValueError as error:
+        raise config.ConfigError(f"{_shown(args.spec)}: {error}") from None
+    counts = reference_sizes["decoupling"]
+    regulator, bias = reference.vmid(counts, counts["bias_units"])
+    netlist.reference(ladder, reference_sizes, cells / "tcim_ladder.spice", string, "ladder_string",
+                      sizes_path=_shown(args.sizes))
+    netlist.reference(regulator, reference_sizes, cells / "tcim_vmid.spice", bias, "vmid_bias",
+                      sizes_path=_shown(args.sizes))
     netlist.render("tcim_column_2x.spice.j2", cells / "tcim_column_2x.spice", name="tcim_column_2x", columns=2,
                    ports=periphery.column_ports(2), column_ports=column.COLUMN_PORTS, shared=periphery.SHARED)
     print(f"wrote the netlists in {_shown(cells)}")
-    rendered = (benches.truth, benches.edge, benches.rowcurrent, benches.offset, benches.comparator, benches.column)
+    rendered = (benches.truth, benches.edge, benches.rowcurrent, benches.offset, benches.comparator, benches.column,
+                *refbenches.RENDERED)
     for bench in rendered:
         bench(spec, args.benches / f"{bench.__name__}.sp")
     print(f"wrote {', '.join(bench.__name__ + '.sp' for bench in rendered)} in {_shown(args.benches)}")
@@ -64,6 +76,12 @@ def build(args):
         for name, (design, parts) in periphery.draw(periphery_sizes, sizes).items():
             export.write_gds(design, gds / f"{name}.gds", parts=parts)
         print(f"wrote the column periphery in {_shown(gds)}")
+        from .layout import ladder as ladder_layout, vmid as vmid_layout
+        design, parts = ladder_layout.draw(ladder, string, reference_sizes)
+        export.write_gds(design, gds / "tcim_ladder.gds", parts=parts)
+        design, parts = vmid_layout.draw(regulator, bias, reference_sizes)
+        export.write_gds(design, gds / "tcim_vmid.gds", parts=parts)
+        print(f"wrote tcim_ladder.gds and tcim_vmid.gds in {_shown(gds)}")
     except LayoutError as error:
         raise config.ConfigError(f"{_shown(args.sizes)}: {error}") from None
 
@@ -89,7 +107,14 @@ def firstcut(args):
             print(f"cmp {pair.side:<5}  {pair.kind} pair, window {pair.window_mv:.0f} mV: sigma budget "
                   f"{pair.sigma_budget_mv:.1f} mV, least W L {pair.least_wl_um2:.3f} um2; committed pair "
                   f"{pair.sigma_mv:.1f} mV")
-    except (equations.SizingError, fit.FitError) as error:
+        columns = int(spec["row"]["columns"])
+        found = equations.decoupling(spec, columns)
+        counts = config.read_reference(args.sizes)["decoupling"]
+        print(f"thresholds  {columns} x {spec['reference']['kickback_fc']:g} fC on half a step: {found.c_pf:.2f} pF "
+              f"each; a 2 ns tap needs {found.string_ua:.0f} uA; at {equations.STRING_LIMIT_UA:.0f} uA tau "
+              f"{found.tau_ns:.1f} ns, wait {found.wait_ns:.0f} ns; committed {counts['cap_vh']} and "
+              f"{counts['cap_vl']} units")
+    except (equations.SizingError, fit.FitError, ValueError) as error:
         raise config.ConfigError(str(error)) from None
 
 
@@ -109,21 +134,41 @@ def energy(args):
         print(f"{side:<5} bench {bench:5.1f} fJ   count {counted:5.1f} fJ ({counted / bench:.0%})   fF: {largest}")
 
 
+CROSSING_RUNS = {
+    "comparator": (benches.comparator, ("tcim_cmp_high", "tcim_cmp_low"),
+                   ("decision_ps", "kickback_fc", "energy_high_fj", "energy_low_fj")),
+    "column":     (benches.column, ("tcim_bitcell_16x1", "tcim_column", "tcim_precharge", "tcim_cmp_high",
+                                    "tcim_cmp_low", "tcim_write_driver", "tcim_ladder", "tcim_vmid"),
+                   ("write_errors", "errors", "margin_mv", "p_m1", "p_m0", "p_p1", "n_m1", "n_m0", "n_p1")),
+    "ladder":     (refbenches.ladder, ("tcim_ladder",), ("error_mv", "step_mv", "current_ua", "vref_error_mv")),
+    "settle":     (refbenches.settle, ("tcim_ladder",), ("settle_ns", "h_up_ns", "h_down_ns", "l_up_ns",
+                                                          "l_down_ns", "tail_mv")),
+    "vmid_load":  (refbenches.vmid_load, ("tcim_ladder", "tcim_vmid"), ("rise_mv", "first_mv", "set_error_mv",
+                                                                        "sensed_pc", "read_pc")),
+}
+
+
 def crossing(args):
-    """The comparator and column benches on the extracted netlists at one process, temperature and
-    supply."""
+    """Benches on the extracted netlists at one process, temperature, resistor corner and supply."""
     spec = config.read_spec(args.spec)
+
+    # The ladder's taps are fractions of the supply, so the thresholds, VMID and the step follow it
+    scale = args.vdd / spec["supply"]["vdd_v"]
     spec["supply"]["vdd_v"] = args.vdd
-    folder = args.out / f"{args.process}_{args.temp:g}_{args.vdd:g}"
-    header = [f".lib {spice.kit_models()}/cornerMOSlv.lib mos_{args.process}", f".temp {args.temp:g}"]
-    runs = (("comparator", benches.comparator, ("tcim_cmp_high", "tcim_cmp_low"),
-             ("decision_ps", "kickback_fc", "energy_high_fj", "energy_low_fj")),
-            ("column", benches.column, ("tcim_bitcell_16x1", "tcim_column", "tcim_precharge", "tcim_cmp_high",
-                                        "tcim_cmp_low", "tcim_write_driver"),
-             ("write_errors", "errors", "margin_mv", "p_m1", "p_m0", "p_p1", "n_m1", "n_m0", "n_p1")))
+    for table, key in (("read", "vh_v"), ("read", "vl_v"), ("read", "vmid_v"), ("reference", "vh_low_v"),
+                       ("reference", "vl_low_v"), ("reference", "step_mv")):
+        spec[table][key] *= scale
+    folder = args.out / f"{args.process}_{args.temp:g}_{args.res}_{args.vdd:g}"
+    models = spice.kit_models()
+    header = [f".lib {models}/cornerMOSlv.lib mos_{args.process}", f".lib {models}/cornerRES.lib res_{args.res}",
+              f".temp {args.temp:g}"]
     failed = []
-    for name, render, cells, shown in runs:
-        deck = render(spec, folder / f"{name}_deck.sp")
+    for name in args.benches:
+        render, cells, shown = CROSSING_RUNS[name]
+        try:
+            deck = render(spec, folder / f"{name}_deck.sp")
+        except ValueError as error:
+            raise config.ConfigError(f"{name} at {args.vdd:g} V: {error}") from None
         title, _, rest = deck.partition("\n")
 
         # The extracted array names a cell's inner nets with the instance joined by an underscore
@@ -143,7 +188,8 @@ def crossing(args):
         for key in shown:
             print(f"{name:<10} {key:<15} {figures[key]:.4g}")
     if failed:
-        raise config.ConfigError(f"{', '.join(failed)} failed at {args.process}, {args.temp:g} C, {args.vdd:g} V")
+        raise config.ConfigError(f"{', '.join(failed)} failed at {args.process}, {args.temp:g} C, res {args.res}, "
+                                 f"{args.vdd:g} V")
 
 
 def _shown(path):
@@ -172,10 +218,12 @@ def main(argv=None):
     count.add_argument("--benches", type=Path, default=ROOT / "benches")
     count.add_argument("--out", type=Path, default=ROOT / "build/energy")
     count.set_defaults(run=energy)
-    cross = commands.add_parser("crossing", help="comparator and column benches, extracted, at a corner crossing")
+    cross = commands.add_parser("crossing", help="benches on the extracted netlists at a corner crossing")
     cross.add_argument("--process", choices=config.PROCESSES, required=True)
     cross.add_argument("--temp", type=float, required=True)
     cross.add_argument("--vdd", type=float, required=True)
+    cross.add_argument("--res", choices=("typ", "bcs", "wcs"), default="typ", help="corner of the kit's resistors")
+    cross.add_argument("--benches", nargs="+", choices=sorted(CROSSING_RUNS), default=["comparator", "column"])
     cross.add_argument("--spec", type=Path, default=ROOT / "specs/tcim.toml")
     cross.add_argument("--netlists", type=Path, default=ROOT / "build/signoff/tcim_cell/netlists")
     cross.add_argument("--out", type=Path, default=ROOT / "build/crossing")

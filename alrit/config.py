@@ -100,6 +100,28 @@ def read_rowenc(path):
     return read_block(path, "rowenc", ROWENC_DEVICES, fingers=True, widest=100.0)
 
 
+def read_reference(path):
+    """{table: ...} of the ladder and the regulator: their devices with fingers, the string's unit
+    resistor and the capacitor units of each decoupled net."""
+    from .reference import COUNTS, RESISTORS, SIZES
+    blocks = {table: read_block(path, table, devices, fingers=True, widest=100.0) for table, devices in SIZES.items()}
+    blocks["ladder_string"] = read_block(path, "ladder_string", RESISTORS)
+    blocks["vmid_bias"] = read_block(path, "vmid_bias", RESISTORS, widest=100.0)
+    table = read_toml(path).get("decoupling")
+    if not isinstance(table, dict):
+        raise ConfigError(f"{path}: missing table [decoupling]")
+    if unknown := set(table) - set(COUNTS):
+        raise ConfigError(f"{path} [decoupling]: unknown key {sorted(unknown)[0]}")
+    counts = {}
+    for key in COUNTS:
+        value = number(table, key, f"{path} [decoupling]", 0, 1000)
+        if value != int(value):
+            raise ConfigError(f"{path} [decoupling]: {key} = {value} is not a whole number")
+        counts[key] = int(value)
+    blocks["decoupling"] = counts
+    return blocks
+
+
 def read_column(path):
     """{table: {device: Size}} of the column periphery, fingers included."""
     from .column import SIZES
@@ -137,8 +159,15 @@ SPEC_KEYS = (
     ("row",    "encoder_ohm",       0.0,   "path_max_ohm"),
     ("vmid",   "r_out_ohm",         0.0,   100000.0),
     ("vmid",   "c_pf",              0.0,   1000.0),
-    ("reference", "c_pf",           0.0,   1000.0),
-    ("reference", "settle_ns",      0.0,   1000.0),
+    ("reference", "step_mv",        1.0,   200.0),
+    ("reference", "vl_low_v",       0.0,   1.2),
+    ("reference", "vh_low_v",       0.0,   1.2),
+    ("reference", "kickback_fc",    0.0,   1000.0),
+    ("reference", "settle_ns",      0.0,   10000.0),
+    ("reference", "cycle_ns",       0.1,   100.0),
+    ("reference", "slow_cycle_ns",  0.1,   100.0),
+    ("vmid",   "row_current_ua",    0.0,   10000.0),
+    ("vmid",   "rbl_ff",            0.0,   1000.0),
     ("cell",   "height_um",         1.0,   20.0),
 )
 WHOLE = {("column", "rows"), ("row", "columns")}

@@ -265,3 +265,39 @@ def comparator_pairs(spec, cell_sizes, column_sizes, cache=fitting.CACHE):
         pairs.append(Pair(side, kind, round(windows[side] * 1000, 1), round(budget, 2), round(least, 3),
                           round(committed, 2)))
     return pairs
+
+
+# ----------------------------------------------------------------------
+# Threshold decoupling and settling
+# ----------------------------------------------------------------------
+
+STRING_LIMIT_UA = 40.0      # string current past which the settling rule gives way to a longer wait
+SETTLE_TAU_NS = 2.0
+
+
+@dataclass(frozen=True)
+class Decoupling:
+    c_pf: float             # least decoupling of one threshold net, from the kickback rule
+    thevenin_share: float   # largest tap resistance over the string's, among the code taps
+    string_ua: float        # string current that holds the time constant to SETTLE_TAU_NS
+    tau_ns: float           # time constant with the string at STRING_LIMIT_UA
+    wait_ns: float          # full-range code step to a tenth of a step at that time constant
+
+
+def decoupling(spec, columns, band_steps=0.1, string_limit_ua=STRING_LIMIT_UA, tau_ns=SETTLE_TAU_NS):
+    """Decoupling of VH and VL against the kickback of a row of comparators, and what settling
+    through the string's tap resistance then costs. The selector's own resistance is left out."""
+    from . import reference
+
+    vdd, step = spec["supply"]["vdd_v"], spec["reference"]["step_mv"] / 1000
+    charge = columns * spec["reference"]["kickback_fc"] * 1e-15
+    if charge <= 0:
+        raise SizingError("reference.kickback_fc must be above 0 to size the decoupling")
+    c = charge / (step / 2)
+    taps = reference.taps(spec)
+    codes = [*range(taps.vl, taps.vl + reference.CODES), *range(taps.vh, taps.vh + reference.CODES)]
+    share = max(tap * (taps.units - tap) / taps.units ** 2 for tap in codes)
+    string_ua = vdd / (tau_ns * 1e-9 / c / share) * 1e6
+    tau = share * vdd / (string_limit_ua * 1e-6) * c * 1e9
+    wait = tau * math.log((reference.CODES - 1) / band_steps)
+    return Decoupling(c * 1e12, share, string_ua, tau, wait)

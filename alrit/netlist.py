@@ -58,5 +58,13 @@ def periphery(cell, sizes, out, sizes_path="sizes/tcim.toml"):
                   sizes_path=sizes_path)
 
 
+def reference(cell, sizes, out, resistors=(), resistor_table="ladder_string", sizes_path="sizes/tcim.toml"):
+    """The ladder or the regulator with its rppd units; sizes is the result of config.read_reference."""
+    titles = {"tcim_ladder": "rppd threshold ladder with the VH and VL selectors and their decoupling",
+              "tcim_vmid": "VMID sink regulator with its decoupling"}
+    return render("tcim_reference.spice.j2", out, cell=cell, sizes=sizes[cell.table], resistors=resistors,
+                  unit=sizes[resistor_table]["unit"], title=titles[cell.name], sizes_path=sizes_path)
+
+
 def column_cell(out):
     return render("tcim_column.spice.j2", out, ports=column.COLUMN_PORTS, cells=column.COLUMN_ORDER)

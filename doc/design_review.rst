@@ -22,9 +22,10 @@ it. The findings come from reading the plan and from hand calculation, and no
 simulation was run for them. The figures in the failing cases are therefore
 hand estimates, and they are replaced by the results of the covering runs.
 
-The bitcell, the row encoder and the column periphery are built so far. A
-covering bench that does not exist yet is named as planned, and the status
-column says how much of the cover is built.
+The bitcell, the row encoder, the column periphery, the threshold ladder and
+the VMID regulator are built so far. A covering bench that does not exist yet
+is named as planned, and the status column says how much of the cover is
+built.
 
 2. Findings
 ===========
@@ -78,10 +79,11 @@ serious first. Sections cited are those of the architecture.
        weights and the inputs +0 and -0, printing LP, LN, VMID and every RBL
        at the sense time, and the project's row ``lp_rise`` (below 20 mV) in
        tcim_cell. The equations' row current and LP rise are compared with
-       ngspice in tests/test_equations.py. VMID comes from a source with the
-       regulator's budgeted output resistance until the regulator is drawn.
-     - partly built: encoder path and its bench; the regulator is not yet
-       built
+       ngspice in tests/test_equations.py. Each row of the bench is held by
+       its own extracted tcim_vmid, and the row ``vmid_row_rise`` bounds VMID
+       at the sense time to 20 mV over its nominal level. The regulator's
+       ``vmid_load`` bench adds a burst of six zero reads at ss_cold.
+     - built
    * - DR-3
      - Read-stack mismatch is larger than the calibration guard
      - The kit mismatch card gives 14 to 20 mV of threshold sigma for RS and
@@ -132,9 +134,13 @@ serious first. Sections cited are those of the architecture.
        catching it in the calibration would need a weaker design
        (Section 10.2).
      - Both patches applied to a copy. The break must give ``code_found = 0``
-       on the column slice at tt, and the open branch must fail the ladder
-       bench (planned).
-     - not yet built
+       on the column slice at tt (planned). The open branch is the fault
+       ``ladder_branch_open`` of tcim_cell: it leaves out the via from the
+       string node of VH code 4 to its tap wire, and must fail the row
+       ``ladder_error`` of the ladder bench, which prints every code of VH
+       and VL against its ratio.
+     - partly built: the open branch and the ladder bench; the break waits
+       for the column slice
    * - DR-6
      - Ordinary writes overwrite the replica weights
      - A write raises the whole WWL, so the replica driver writes whatever
@@ -249,9 +255,12 @@ them was simulated, and all concern parts that are not built yet.
        decoupling. The routine waits that long after each TVH or TVL change,
        the datasheet states the time, and the simulated time of the bench is
        budgeted for it.
-     - The calibration benches, with the wait in their simulated time
-       (planned).
-     - not built yet, on the pending list
+     - The settle bench steps both codes over their full range and prints
+       the time to a tenth of a step, against the 300 ns wait of the
+       specification (row ``trim_settle``). The calibration benches, with the
+       wait in their simulated time, are planned.
+     - partly built: the settling time and its row; its users wait for the
+       calibration
 
 4. Cases from a reading of the changed plan
 ===========================================
@@ -319,9 +328,12 @@ calculation, and five cases held. They are listed in the table below.
        a string of 90 to 120 uA.
      - The decoupling is sized from the extracted kickback first; where the
        settling then needs more than about 40 uA, the reference inputs are
-       isolated or the wait is lengthened.
-     - The kickback and settle benches of the ladder (planned).
-     - not built yet, on the pending list
+       isolated or the wait is lengthened. With 4.19 fC per extracted
+       comparator a 2 ns tap would need a 641 uA string, so the string runs
+       at 40 uA and the wait is lengthened to 300 ns.
+     - The kickback and settle benches of the ladder with the rows
+       ``threshold_kickback`` and ``trim_settle``, and ``ladder_current``.
+     - built; see Section 8 for the kickback row
 
 5. Findings while building the bitcell
 ======================================
@@ -437,9 +449,9 @@ of the named bench on the layout of the time.
        the benches, with the source's 6.5 pF and 100 ohm.
      - None in the encoder; the regulator must hold VMID against this charge
        as well as the read current.
-     - ``vmid_rise_mv`` of the row-current bench; the regulator's benches are
-       not yet built.
-     - open, on the pending list with the regulator
+     - ``vmid_rise_mv`` of the row-current bench, now on the extracted
+       regulator, with the row ``vmid_row_rise``.
+     - built
    * - E-6
      - RBL rises above VDD in a +1 read
      - RWL and PCH_B rising couple into a precharged RBL that nothing holds,
@@ -540,10 +552,10 @@ others are from the tcim_cell run of ``signoff run`` on the committed layout.
        each decision. Seventeen comparators would move a 1.2 pF threshold net
        by about 40 mV, past half a 25 mV trim step.
      - None in the comparator. The ladder's decoupling is sized from the
-       extracted figure, or its taps are isolated from the kickback (C-5).
-     - ``cmp_kickback`` at every corner; the ladder's kickback bench is not
-       yet built.
-     - open, on the pending list with the ladder
+       extracted figure, and the trim wait is lengthened (C-5).
+     - ``cmp_kickback`` at every corner, and the ladder's kickback bench with
+       17 extracted comparators on each threshold.
+     - open, on the pending list
    * - K-6
      - KLU stops at the first time point of the extracted column
      - With ``.option klu`` the column bench on the extracted tcim_column
@@ -567,7 +579,105 @@ others are from the tcim_cell run of ``signoff run`` on the committed layout.
      - ``column_decode`` and ``cmp_decision`` at every corner.
      - partly built: decoded at the five corners, the decision time open
 
-8. Blocks built
+8. Findings while building the references
+==========================================
+
+The runs of the ladder and the regulator gave seven findings. They are listed
+in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 30 8 30 30 12
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R-1
+     - A diode-fed sink regulates VMID poorly
+     - The first regulator mirrored the OTA's output current tenfold from
+       a 20 uA tail. Its loop transconductance was about 1.3 mS, so a
+       steady 70 uA lifted VMID by 52 mV on the schematic at tt, and a burst
+       of zero reads at ss_cold by 30 mV.
+     - serious
+     - The sink mirrors forty diodes and the tail is about 56 uA. The
+       diode keeps the sink's gate a low-impedance node, so the phase margin
+       stays above 55 deg.
+     - ``vmid_regulation``, ``vmid_rise`` and ``vmid_phase_margin``.
+     - built
+   * - R-2
+     - A MOS-set bias leaves the hot corners short of current
+     - A long NMOS set the bias current, which fell at 125 C, and the
+       extracted regulator then missed 20 mV under a steady 70 uA at ff_hot
+       (21.9 mV) and fs_hot (23.7 mV).
+     - moderate
+     - The bias runs through a string of twelve rppd units, so the diode's
+       own threshold sets more current when hot.
+     - ``vmid_regulation`` at the five corners.
+     - built
+   * - R-3
+     - The foot switch lifts every tap
+     - The string current through the 8 um foot switch and its wiring put
+       VL code 0 6.47 mV above its ratio at ff_hot after extraction,
+       against 6.25 mV.
+     - minor
+     - A 24 um foot switch.
+     - ``ladder_error`` at the five corners.
+     - built
+   * - R-4
+     - Wiring, not capacitance, sets the threshold kickback
+     - Seventeen extracted comparators moved VL by 14.4 mV at sf_cold with
+       17 capacitor units, against 12.5 mV. Going from 13 to 17 units moved
+       the ss_cold figure only from 11.7 to 11.4 mV, and with the schematic
+       ladder the same comparators moved VL by 6.95 mV and VH by 7.93 mV.
+     - serious
+     - Each row of capacitor units gets its gates through a 3 um Metal2 band
+       with a Via1 cut every 0.84 um, the bands meet a 2.4 um trunk, and the
+       VH and VL pins stand on a Metal2 to Metal4 plate filled with vias over
+       that trunk. The extracted resistance from pin to gates fell from
+       14.8 to 0.44 ohm on VL and from 7.45 to 0.36 ohm on VH.
+     - ``threshold_kickback`` at the five corners.
+     - built
+   * - R-5
+     - A zero read of a row lifts VMID past its budget
+     - With 22 capacitor units VMID stood 20.3 mV over its nominal level at
+       the sense time in the row-current bench at ss_cold, where the lines'
+       charge and the read current arrive together.
+     - moderate
+     - 40 PMOS capacitor units (about 20 pF) on VMID.
+     - ``vmid_row_rise`` and ``vmid_rise``.
+     - built
+   * - R-6
+     - A loop broken by a large inductor stalls the transient
+     - The first loop bench broke the loop at SENSE with a 1 MH inductor and
+       a 1 F capacitor. The load-step transient of the same deck then ran
+       for over ten CPU minutes at some corners.
+     - minor
+     - The open regulator's SENSE is driven by a source set to the closed
+       regulator's VMID at the operating point, so both share it.
+     - tests/test_refbenches.py against a two-pole model whose phase
+       margin, unity-gain frequency and step are computed by hand and by a
+       second simulation.
+     - built
+   * - R-7
+     - The references multiply the cost of the column bench
+     - On the extracted ladder and regulator the column bench took 244 s at
+       tt with the default solver, against about 30 s on sources, and KLU
+       still stops at its first time point (K-6).
+     - moderate
+     - Steps of up to 100 ps between events (134 s, levels within 1.3 mV of
+       the 20 ps run), and KLU for the ladder and regulator benches, which
+       gave the same figures as the default solver at tt (report "Thresholds
+       and mid rail on their extracted layouts", Section 7).
+       vmid_load stays on the default solver, because KLU took steps of a
+       few picoseconds there.
+     - CI timed on two cores.
+     - built
+
+9. Blocks built
 ===============
 
 The bitcell (tcim_bitcell), the row encoder (tcim_rowenc) and the column
@@ -581,3 +691,9 @@ checked by DRC and LVS beside the cell.
 
 Fault (a) shrinks PG1 and PG2 in the committed sizes until the write trip is
 missed. It must fail the write_trip row, and it does in both forms.
+
+The threshold ladder (tcim_ladder) and the VMID regulator (tcim_vmid) are
+signed off in drc, lvs and pex beside the others, and their rows run at the
+five corners of tcim_cell. The open-branch twin of fault (d) must fail the
+ladder_error row. The figures are in the report "Thresholds and mid rail on
+their extracted layouts".

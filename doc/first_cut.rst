@@ -231,3 +231,69 @@ cmp_energy (stretch)   22 fJ        the 100 fJ stretch row per column, less 36 f
 column_decode          0 errors     every write and read of the column decoded right
 column_margin          0 mV         RBL inside the window of its product at SAE
 =====================  ===========  ===================================================
+
+9. Thresholds and mid rail
+==========================
+
+VH and VL are taps of one string of 48 equal rppd units between a foot
+switch and VDD, so each tap is a whole number of 25 mV steps at 1.2 V. VL
+code k is tap 4 + k (0.100 V to 0.275 V), VH code k is tap 36 + k (0.900 V to
+1.075 V), and the VMID set point is tap 16 (0.400 V). Code 4 of each gives
+the specification's 1.00 V and 0.20 V. A string of 40 uA needs units of
+625 ohm, 1.0 um by 2.15 um at 260 ohm per square with the two head
+resistances.
+
+The decoupling is sized first. `alrit firstcut` gives 5.70 pF for 17 times
+the 4.19 fC of the extracted comparators on half a step. With the string at
+40 uA, the VH code-0 tap has the largest Thevenin share, 36 x 12 / 48^2 of
+the string's 30 kohm, so the time constant is 32 ns before the selector's
+own resistance, and a full-range step settles to a tenth of a step in
+136 ns. A 2 ns tap would need 641 uA. The wait is therefore lengthened, as
+the plan allows where the settling rule would need a string of more than
+about 40 uA, and the datasheet states it as the trim settling time.
+Each threshold carries 17 units of 0.5 pF, more than the 5.70 pF, because
+the kickback bench on the extracted ladder also sees the wiring between the
+comparators and the capacitors (R-4 of the design review). With the
+selectors' own resistance and the larger decoupling the settling time comes
+to 227 to 265 ns after extraction (report "Thresholds and mid rail on their
+extracted layouts"), and the wait is set to 300 ns.
+
+The regulator is a PMOS-input OTA whose output current feeds a diode that
+the NMOS sink mirrors fortyfold. The VMID capacitance is the dominant pole,
+and the diode keeps the sink's gate a low-impedance node, so the second pole
+stays above the loop's unity-gain frequency. The loop's transconductance is
+that of the input pair times the mirror ratio. A steady row current then
+lifts VMID by that current over the transconductance, which sets the tail
+current and the ratio. A small PMOS pull-up keeps the sink conducting
+between reads. The bias diode is fed through a string of rppd units, so
+its current rises as the threshold falls at 125 C, where the pair's
+transconductance would otherwise drop. VMID carries 40 PMOS units of
+0.5 pF, three times the 6.5 pF floor of the plan, because in a zero read of
+a whole row the lines' charge arrives with the read current before the
+sense time (R-5).
+
+The project's rows of the ladder and the regulator and the source of each
+limit are listed in the table below.
+
+=====================  ===========  ===================================================
+Row                    Limit        Derivation
+=====================  ===========  ===================================================
+ladder_error           6.25 mV      a quarter step, so every code stays nearer its
+                                    own ratio than its neighbours'
+ladder_step            12.5 mV      half a step between neighbouring codes, so that an
+                                    open branch or a short between taps is seen
+ladder_current         47 uA        10 fJ per column at the 3 ns read cycle of a
+                                    17-column row, half of the shared 20 fJ of the
+                                    energy budget (Section 11.3)
+trim_settle            300 ns       the trim settling time of the datasheet
+threshold_kickback     12.5 mV      half a step (Section 3.5)
+vmid_rise              20 mV        the VMID budget at the sense time (Section 3.3)
+vmid_phase_margin      45 deg       the regulator's specified least phase margin
+vmid_overshoot         25 %         about what a two-pole loop with 45 deg of phase
+                                    margin gives on a step
+vmid_regulation        20 mV        a steady 70 uA must stay inside the VMID budget
+reference_wakeup       300 ns       the wake-up time of the datasheet, taken equal to
+                                    the trim settling time
+reference_standby      0.5 uA       the periphery's share of the standby budget
+                                    (Section 11.2), at 27 C
+=====================  ===========  ===================================================

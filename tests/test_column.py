@@ -40,7 +40,8 @@ def _run(tmp_path, bench, cells, edits=(), shifts=None):
         assert old in body, old
         body = body.replace(old, new)
     title, _, rest = body.partition("\n")
-    parts = [f".lib {spice.kit_models()}/cornerMOSlv.lib mos_tt", ".temp 27"]
+    parts = [f".lib {spice.kit_models()}/cornerMOSlv.lib mos_tt", f".lib {spice.kit_models()}/cornerRES.lib res_typ",
+             ".temp 27"]
     tmp_path.mkdir(parents=True, exist_ok=True)
     for name in cells:
         path = tmp_path / f"{name}.spice"
@@ -51,7 +52,7 @@ def _run(tmp_path, bench, cells, edits=(), shifts=None):
 
 COMPARATORS = ("tcim_cmp_high", "tcim_cmp_low")
 COLUMN_CELLS = ("tcim_bitcell", "tcim_bitcell_16x1", "tcim_precharge", "tcim_cmp_high", "tcim_cmp_low",
-                "tcim_write_driver", "tcim_column")
+                "tcim_write_driver", "tcim_column", "tcim_ladder", "tcim_vmid")
 
 
 # ----------------------------------------------------------------------
@@ -148,7 +149,9 @@ def test_column_counts_swapped_outputs_as_errors(tmp_path):
 @pytest.mark.slow
 def test_column_margin_goes_negative_past_the_level(tmp_path):
     """VH above the +1 level leaves the +1 reads outside their window."""
-    figures = _run(tmp_path, "column", COLUMN_CELLS, edits=[("vh=1.0 ", "vh=1.35 ")])
+    line = "xl   en tvh0 tvh1 tvh2 tvl0 tvl1 tvl2 vh vl vref vdd vss tcim_ladder"
+    figures = _run(tmp_path, "column", COLUMN_CELLS,
+                   edits=[(line, line.replace(" vh ", " vhx ") + "\nVhx  vh 0 1.35")])
     assert figures["margin_mv"] < 0
     assert figures["margin_mv"] == pytest.approx(1000 * min(figures["p_p1"], figures["n_m1"]) - 1350, abs=0.5)
     assert figures["errors"] == 2

@@ -360,3 +360,32 @@ def test_a_narrower_window_asks_for_a_larger_pair():
     narrow = {pair.side: pair for pair in equations.comparator_pairs(spec, sizes, column)}
     assert narrow["low"].sigma_budget_mv == pytest.approx(wide["low"].sigma_budget_mv / 2, abs=0.01)
     assert narrow["low"].least_wl_um2 == pytest.approx(4 * wide["low"].least_wl_um2, rel=0.02)
+
+
+# ----------------------------------------------------------------------
+# Threshold decoupling
+# ----------------------------------------------------------------------
+
+def test_decoupling_against_a_hand_calculation():
+    # 17 x 4.19 fC on 12.5 mV; the VH code-0 tap, 36 of 48 units, has the largest share 36 x 12 / 48^2
+    found = equations.decoupling(SPEC, 17)
+    charge = 17 * SPEC["reference"]["kickback_fc"] * 1e-15
+    assert found.c_pf == pytest.approx(charge / 12.5e-3 * 1e12, rel=1e-9)
+    assert found.thevenin_share == pytest.approx(36 * 12 / 48 ** 2)
+    assert found.string_ua == pytest.approx(1.2 / (2e-9 / (found.c_pf * 1e-12) / 0.1875) * 1e6, rel=1e-9)
+    assert found.tau_ns == pytest.approx(0.1875 * 1.2 / 40e-6 * found.c_pf * 1e-12 * 1e9, rel=1e-9)
+    assert found.wait_ns == pytest.approx(found.tau_ns * math.log(70), rel=1e-9)
+
+
+def test_decoupling_follows_the_row_and_the_step():
+    base = equations.decoupling(SPEC, 17)
+    assert equations.decoupling(SPEC, 34).c_pf == pytest.approx(2 * base.c_pf)
+    wider = dict(SPEC, read=dict(SPEC["read"], vmid_v=0.45),
+                 reference=dict(SPEC["reference"], step_mv=50, vl_low_v=0.05, vh_low_v=0.8))
+    assert equations.decoupling(wider, 17).c_pf == pytest.approx(base.c_pf / 2)
+
+
+@pytest.mark.parametrize("kickback", [0.0, -1.0])
+def test_decoupling_refuses_no_kickback(kickback):
+    with pytest.raises(equations.SizingError):
+        equations.decoupling(dict(SPEC, reference=dict(SPEC["reference"], kickback_fc=kickback)), 17)

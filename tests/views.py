@@ -2,6 +2,8 @@
 # views.py  shapes and labels of a written GDS, for the layout tests
 # ----------------------------------------------------------------------
 
+from collections import deque
+
 import klayout.db as db
 
 PIN, LABEL = 2, 25
@@ -27,3 +29,15 @@ def labels(layout, cell, layer):
 def texts(layout, cell):
     return sorted(shape.text_string for index in layout.layer_indexes() if layout.get_info(index).datatype == LABEL
                   for shape in cell.shapes(index).each() if shape.is_text())
+
+
+def hops(neighbours, start):
+    """{node: least steps from start} over the graph {node: [neighbours]}."""
+    found, queue = {start: 0}, deque([start])
+    while queue:
+        node = queue.popleft()
+        for other in neighbours[node]:
+            if other not in found:
+                found[other] = found[node] + 1
+                queue.append(other)
+    return found

@@ -26,8 +26,11 @@ LAYERS = {
     "Metal3":   (30, 0),
     "Via3":     (49, 0),
     "Metal4":   (50, 0),
+    "Via4":     (66, 0),
+    "Metal5":   (67, 0),
     "pSD":      (14, 0),
     "NWell":    (31, 0),
+    "PolyRes":  (128, 0),
     "prBoundary": (189, 4),
 }
 PIN, LABEL = 2, 25
@@ -69,7 +72,12 @@ def library():
     return found
 
 
+RESISTORS = ("rppd",)         # PCells drawn as a body between two heads, without fingers
+
+
 def parameters(kind, w_um, l_um, ng=1):
+    if kind in RESISTORS:
+        return {"w": f"{w_um:.3f}u", "l": f"{l_um:.3f}u", "b": "0"}
     return {"w": f"{w_um:.3f}u", "l": f"{l_um:.3f}u", "ng": str(ng)}
 
 
@@ -151,6 +159,38 @@ def device(kind, w_um, l_um, ng=1):
                   tuple(metal), ng, tuple(gates), select)
 
 
+@dataclass(frozen=True)
+class Body:
+    """Geometry of a resistor PCell in nm, relative to its origin at the lower left of the body."""
+
+    kind: str
+    w_um: float
+    l_um: float
+    extent: tuple     # x0, y0, x1, y1 of every layer
+    body: tuple       # the PolyRes box
+    heads: tuple      # Metal1 pads of the lower and the upper head
+
+
+@functools.cache
+def resistor(kind, w_um, l_um):
+    """Draw the resistor PCell once in a scratch layout and read its geometry."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    library()
+    cell = layout.create_cell(kind, CELL_LIBRARY, parameters(kind, w_um, l_um))
+    what = f"PCell {kind} w={w_um} l={l_um}"
+    if cell is None:
+        raise KitError(f"{what} did not draw")
+    body = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["PolyRes"]))).merged().bbox()
+    heads = _boxes(cell, layout.layer(*LAYERS["Metal1"]))
+    if body.empty() or len(heads) != 2:
+        raise KitError(f"{what} has {len(heads)} Metal1 heads")
+    extent = cell.bbox()
+    return Body(kind, w_um, l_um, (extent.left, extent.bottom, extent.right, extent.top),
+                (body.left, body.bottom, body.right, body.top), tuple(sorted(heads, key=lambda box: box[1])))
+
+
 # ----------------------------------------------------------------------
 # laygo2 templates
 # ----------------------------------------------------------------------
@@ -160,11 +200,18 @@ def _shape(params):
 
 
 def _bbox(params):
+    if params["kind"] in RESISTORS:
+        extent = resistor(params["kind"], params["w_um"], params["l_um"]).extent
+        return np.array([[extent[0], extent[1]], [extent[2], extent[3]]])
     shape = _shape(params)
     return np.array([[shape.activ[0], shape.activ[1]], [shape.activ[2], shape.activ[3]]])
 
 
 def _pins(params):
+    if params["kind"] in RESISTORS:
+        heads = resistor(params["kind"], params["w_um"], params["l_um"]).heads
+        return {name: Pin(xy=[[box[0], box[1]], [box[2], box[3]]], layer=["Metal1", "pin"], netname=name)
+                for name, box in zip(("A", "B"), heads)}
     shape = _shape(params)
     pins = {}
     for name, box in zip(("S", "D"), shape.metal):
@@ -176,7 +223,7 @@ def _pins(params):
 
 @functools.cache
 def template(kind):
-    """laygo2 template of a kit transistor, sized by its parameters."""
+    """laygo2 template of a kit transistor or resistor, sized by its parameters."""
     return ParameterizedInstanceTemplate(libname=CELL_LIBRARY, cellname=kind, bbox_func=_bbox, pins_func=_pins)
 
 
@@ -184,7 +231,7 @@ def template(kind):
 # Extraction
 # ----------------------------------------------------------------------
 
-STACK = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
+STACK = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5")
 
 
 def extract(cell):

@@ -394,9 +394,9 @@ def _fits(cell, sizes, columns, shape):
                       f"in a {shape.height / 1000} um row of {cell.name}, {short} nm short{need}")
 
 
-def plan(cell, sizes, height, through, join=True):
+def plan(cell, sizes, height, through, join=True, lines=None, crossing=None):
     """Place the devices of one periphery cell; sizes are its table's, through the tracks of the column's
-    through nets."""
+    through nets. A row outside the column gives its own lines ({net: kind}) and crossing nets ({net: end})."""
     shape = row(height)
     columns, length, twice = _place(cell, sizes, shape, join)
     _fits(cell, sizes, columns, shape)
@@ -411,8 +411,8 @@ def plan(cell, sizes, height, through, join=True):
     p.x["ties"] = ties
     p.x["twice"] = twice
     p.twins = _twins(cell) if twice else {}
-    p.lines = {net: (through[net], kind) for net, kind in _lines(cell).items()}
-    p.crossing = _crossing(cell)
+    p.lines = {net: (through[net], kind) for net, kind in (_lines(cell) if lines is None else lines).items()}
+    p.crossing = _crossing(cell) if crossing is None else dict(crossing)
     return p
 
 
@@ -942,13 +942,13 @@ def check(cell, p, sizes):
     place.check(cell, placed(p), sizes, p.cell.devices, [port for port in p.cell.ports if port in reached])
 
 
-def draw_row(cell, sizes, height, through):
+def draw_row(cell, sizes, height, through, lines=None, crossing=None):
     """One periphery cell as a laygo2 design, and its plan; sizes are the cell's table. Raises LayoutError
     rather than return a drawing whose devices or nets differ from the table, or that breaks a spacing."""
     failures = []
     for join, mode in ((True, "symmetric"), (True, "symmetric, any ports"), (True, "mirrored"), (True, "plain"),
                        (False, "plain")):
-        p = plan(cell, sizes, height, through, join)
+        p = plan(cell, sizes, height, through, join, lines, crossing)
         fixed = place.device_shapes(p.columns, p.row) + _ties(p) + _ends(p)
         mirror = symmetry(p, mode == "symmetric") if mode.startswith("symmetric") else None
         if mode.startswith("symmetric") and mirror is None:

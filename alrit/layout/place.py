@@ -442,9 +442,9 @@ def _fingers(circuit, where, sizes, table, problems):
     return fingers
 
 
-def _claims(fingers, table):
+def _claims(fingers, table, ports=()):
     """{drawn net: {table net: terminals that put it there}}, each finger's source and drain turned to
-    agree with the nets that gates, bodies and the fingers turned before already gave."""
+    agree with the nets that gates, bodies, port labels and the fingers turned before already gave."""
     claims = defaultdict(lambda: defaultdict(dict))
 
     def net(drawn, terminal, name):
@@ -458,6 +458,13 @@ def _claims(fingers, table):
             claims[net(drawn, "G", name)][device.gate][f"gate of {name}"] = True
             claims[net(drawn, "B", name)][device.bulk][f"body of {name}"] = True
             sides.append((name, device, net(drawn, "S", name), net(drawn, "D", name)))
+
+    # A pass device between two ports has nothing else to turn it by
+    for _, _, *pair in sides:
+        for drawn in pair:
+            for label in drawn.split(","):
+                if label in ports:
+                    claims[drawn][label][f"label {label}"] = True
 
     def lean(side):
         _, device, first, second = side
@@ -487,7 +494,7 @@ def check(cell, where, sizes, devices, ports):
     if circuit is None:
         raise LayoutError(f"the extraction of {cell.name} gave no circuit to hold against the table")
     problems = []
-    claims = _claims(_fingers(circuit, where, sizes, table, problems), table)
+    claims = _claims(_fingers(circuit, where, sizes, table, problems), table, ports)
 
     # Ports, shorts and opens
     for drawn, nets in claims.items():

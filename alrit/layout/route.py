@@ -427,7 +427,9 @@ def fill_area(router, fixed):
         return True
 
     drawn_by = router.drawn
-    for net in set(drawn_by) | {shape.net for shape in fixed if shape.net}:
+    # Only drawn shapes ask for fill. The keep-outs past a row's ends are cut into slivers where
+    # two lines leave close together, and filling those would draw floating metal outside the row.
+    for net in set(drawn_by) | {shape.net for shape in fixed if shape.net and shape.drawn}:
         drawn = drawn_by.get(net, [])
         for metal, area in AREA.items():
             own = db.Region([db.Box(*shape.box) for shape in drawn if shape.layer == metal])

@@ -18,23 +18,27 @@ Sign-off runs with `make signoff`, which builds from source and runs
 `make signoff-full` runs the release form `signoff/tcim_cell_full.toml`,
 which CI does not run. `alrit firstcut` prints the sizes that the equations
 give for the read port, the encoder's level devices and the comparator input
-pairs beside the committed ones; it runs short ngspice fits and caches them
-under `build/fit`. Two commands read the extracted netlists of the last
-sign-off run. `alrit energy` sets each comparator's energy per decision in
-the comparator bench against a C V squared count of its nodes, and
-`alrit crossing --process ss --temp -40 --vdd 1.08` runs the column bench at a
-corner that the configurations do not hold.
+pairs beside the committed ones, and the decoupling of the thresholds; it
+runs short ngspice fits and caches them under `build/fit`. Two commands read
+the extracted netlists of the last sign-off run. `alrit energy` sets each
+comparator's energy per decision in the comparator bench against a C V
+squared count of its nodes, and
+`alrit crossing --process ss --temp -40 --res bcs --vdd 1.08 --benches ladder settle`
+runs the named benches at a corner that the configurations do not hold
+(the comparator and column benches by default).
 
 ## 2. Design
 
 alrit sizes and generates a ternary-weight compute-in-memory SRAM on IHP
-SG13G2. Three blocks are built so far, each carried from the committed sizes
+SG13G2. Five blocks are built so far, each carried from the committed sizes
 through netlist, layout, extraction and sign-off. tcim_bitcell is a 9T cell
 with a 6T write block and a pass-transistor XNOR read port. tcim_rowenc, one
 per array row, drives the cell row's LP and LN to VDD, VMID or VSS from the
 ternary input A, B and parks both at VDD when its row is not selected.
 tcim_column, one under every array column, precharges RBL, senses it against
-VH and VL and drives BL and BLB for a write.
+VH and VL and drives BL and BLB for a write. tcim_ladder gives VH and VL from an rppd
+string, each through a 3-bit selector, and the set point of VMID, which
+tcim_vmid holds against the read current of a whole row.
 
 The encoder decodes A and B with pass gates controlled by A, A_bar, B and
 B_bar, gates the result with SEL, and passes each level to each line through
@@ -151,14 +155,47 @@ below. tcim_column_2x abuts two columns and is signed off beside it.
 tcim_bitcell_16x1 is one column of 16 cells with its bitline ports at the
 bottom end, where the column periphery abuts, for the column bench.
 
+tcim_ladder is 128.57 um by 39.56 um. Its 48 units stand in one row over a
+chain of periphery rows that holds the foot switch, the bit inverters and
+the sixteen decoder slices, each slice under its own tap, and the two
+capacitor arrays sit under their selectors. Each tap has a wire of its own
+to its transmission gate. The VH and VL pins stand on via-filled plates over
+the capacitor arrays' gate trunks, so the comparators' kickback reaches the
+capacitors through under half an ohm. tcim_vmid is 64.00 um by 54.02 um: one
+periphery row with the OTA, bias and sink, the twelve bias units upright
+beside it, and the 40 capacitor units above, joined to the sink by a VMID
+spine. Both are drawn from the device tables of `alrit/reference.py`.
+
+The references are two cells. tcim_ladder is a string of 48 rppd units of
+25 mV each between a foot switch and VDD. TVH selects one of taps 36 to 43 for
+VH and TVL one of taps 4 to 11 for VL, each through a NAND3 decoder and
+transmission gates, and tap 16 is the set point VREF. Each threshold net
+carries 8.5 pF of MOS decoupling against the kickback of a row of
+comparators, so a change of TVH or TVL settles in up to 300 ns, and every
+user of the trims waits that long before a read. tcim_vmid compares SENSE
+with VREF in a PMOS-input OTA whose output current the NMOS sink mirrors
+fortyfold, and holds VMID on about 20 pF of PMOS capacitors to VDD. SENSE is joined
+to VMID at the far end of the VMID spine. EN low turns off the string, the
+regulator's bias and its sink. The codes are given in the table below.
+
+| Code | TVH2..0 | VH (V) | TVL2..0 | VL (V) |
+|------|---------|--------|---------|--------|
+| 0    | 000     | 0.900  | 000     | 0.100  |
+| 4    | 100     | 1.000  | 100     | 0.200  |
+| 7    | 111     | 1.075  | 111     | 0.275  |
+
+Each code k gives VH = 0.900 V + k x 25 mV and VL = 0.100 V + k x 25 mV at
+1.2 V, and both follow VDD in proportion.
+
 ## 6. Benches
 
 The benches are listed in the table below. hold, write and disturb are
 written by hand, and the others are rendered from `specs/tcim.toml` by
-`alrit build`. Until the regulator and the ladder exist, VMID is a source
-with the output resistance budgeted for the regulator (100 ohm) and its
-6.5 pF, and in the column bench VH and VL each have 1.2 pF behind the
-resistance that settles them in 2 ns.
+`alrit build`. In the truth and edge benches VMID is still a source with
+the output resistance budgeted for the regulator (100 ohm) and its 6.5 pF.
+The rowcurrent bench holds each row on its own extracted tcim_vmid, and the
+column bench takes VH, VL and VMID from the extracted tcim_ladder and
+tcim_vmid.
 
 | Bench      | Circuit                                            | Figures                          |
 |------------|----------------------------------------------------|----------------------------------|
@@ -167,10 +204,17 @@ resistance that settles them in 2 ns.
 | disturb    | two cells read with the four inputs                | delta_mv                         |
 | truth      | a column of 16 cells, two rows through encoders, the eight rows of Table 1 at the nominal sense time | errors, margin_mv and a margin per product |
 | edge       | encoders on the rows of 9 and 17 cells             | min_ps, settle_ps, disturb_mv    |
-| rowcurrent | a 0 read of 17 cells, all +1 and checkerboard, at ss_cold | lp_rise_mv, LP, LN and every RBL at the sense time |
+| rowcurrent | a 0 read of 17 cells, all +1 and checkerboard, each row on tcim_vmid, at ss_cold | lp_rise_mv, vmid_rise_mv, LP, LN and every RBL at the sense time |
 | offset     | both comparators, RBL on a slow ramp across each threshold | offset_high_mv, offset_low_mv, offset_mv |
 | comparator | both comparators, 10 mV above and below each threshold, own supplies | decision_ps, kickback_fc, energy_fj |
-| column     | tcim_bitcell_16x1 on tcim_column: two writes through the driver, then the eight rows of Table 1 | errors, margin_mv |
+| column     | tcim_bitcell_16x1 on tcim_column: two writes through the driver, then the eight rows of Table 1, on the ladder and the regulator | errors, margin_mv |
+| ladder     | tcim_ladder at every code, an operating point each | error_mv, step_mv, current_ua, column_energy_fj |
+| settle     | tcim_ladder stepped from code 0 to 7 and back       | settle_ns                        |
+| kickback   | 17 of each comparator deciding at once on tcim_ladder | kickback_mv                    |
+| vmid_load  | tcim_vmid under six zero reads of a 17-column row at ss_cold | rise_mv                 |
+| vmid_loop  | tcim_vmid with its loop broken at SENSE, and a 70 uA load step | phase_margin, overshoot_pct, step_rise_mv |
+| wakeup     | tcim_ladder and tcim_vmid from EN rising            | wakeup_ns                        |
+| standby    | tcim_ladder and tcim_vmid with EN low               | standby_ua                       |
 
 ## 7. Repository
 
