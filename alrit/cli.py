@@ -7,11 +7,18 @@ import re
 import sys
 from pathlib import Path
 
-from . import ROOT, benches, column, config, netlist, reference, refbenches, spice
+from . import ROOT, benches, column, config, logicbenches, netlist, reference, refbenches, spice, stdcell
 
 
 ROW_LOADS = (9, 17)         # one-row arrays, the row load of the 8x8 and 16x16 encoder benches
 COLUMN_ROWS = 16            # one-column array of the column bench
+
+
+def logic_blocks():
+    """Decoders, sense enables and controls of the 8x8 and the 16x16."""
+    from . import control, rowdec, sae
+    return [rowdec.block(3), rowdec.block(4), sae.block(9), sae.block(17), control.block(3, 8),
+            control.block(4, 16)]
 
 
 def build(args):
@@ -47,9 +54,12 @@ def build(args):
                       sizes_path=_shown(args.sizes))
     netlist.render("tcim_column_2x.spice.j2", cells / "tcim_column_2x.spice", name="tcim_column_2x", columns=2,
                    ports=periphery.column_ports(2), column_ports=column.COLUMN_PORTS, shared=periphery.SHARED)
+    for block in logic_blocks():
+        source = f"alrit/{block.name.rstrip('0123456789')[5:]}.py"
+        (cells / f"{block.name}.spice").write_text(stdcell.spice(block, source, cells))
     print(f"wrote the netlists in {_shown(cells)}")
     rendered = (benches.truth, benches.edge, benches.rowcurrent, benches.offset, benches.comparator, benches.column,
-                *refbenches.RENDERED)
+                *refbenches.RENDERED, *logicbenches.RENDERED)
     for bench in rendered:
         bench(spec, args.benches / f"{bench.__name__}.sp")
     print(f"wrote {', '.join(bench.__name__ + '.sp' for bench in rendered)} in {_shown(args.benches)}")
@@ -82,8 +92,15 @@ def build(args):
         design, parts = vmid_layout.draw(regulator, bias, reference_sizes)
         export.write_gds(design, gds / "tcim_vmid.gds", parts=parts)
         print(f"wrote tcim_ladder.gds and tcim_vmid.gds in {_shown(gds)}")
+        from .layout import stdcells
+        for block in logic_blocks():
+            layout, drawn = stdcells.draw(block, sizes)
+            path = stdcells.write_gds(layout, gds / f"{block.name}.gds")
+            print(f"wrote {_shown(path)} ({drawn.width / 1000:.2f} x {drawn.height / 1000:.2f} um)")
     except LayoutError as error:
         raise config.ConfigError(f"{_shown(args.sizes)}: {error}") from None
+    except stdcell.CellError as error:
+        raise config.ConfigError(str(error)) from None
 
 
 def firstcut(args):
@@ -145,6 +162,11 @@ CROSSING_RUNS = {
                                                           "l_down_ns", "tail_mv")),
     "vmid_load":  (refbenches.vmid_load, ("tcim_ladder", "tcim_vmid"), ("rise_mv", "first_mv", "set_error_mv",
                                                                         "sensed_pc", "read_pc")),
+    "sae":        (logicbenches.sae, ("tcim_sae8", "tcim_sae16", "tcim_bitcell_16x1", "tcim_column"),
+                   ("step_ps", "cover_ps", "dev_ps", "d0_16_ps", "d7_16_ps", "range_16_ps")),
+    "cycle":      (logicbenches.cycle, ("tcim_control8", "tcim_rowdec8", "tcim_sae8", "tcim_rowenc",
+                                        "tcim_bitcell_1x9", "tcim_column"),
+                   ("errors", "spacing_ps", "write_ready_ns", "read_ready_ns", "read_write_ready_ns")),
 }
 
 
@@ -172,7 +194,7 @@ def crossing(args):
         title, _, rest = deck.partition("\n")
 
         # The extracted array names a cell's inner nets with the instance joined by an underscore
-        rest = re.sub(r"\bxa\.x(\d+)_0\.(qb|q)\b", r"xa.x\1_0_\2", rest)
+        rest = re.sub(r"\b(x[a-z]+)\.x(\d+)_(\d+)\.(qb|q)\b", r"\1.x\2_\3_\4", rest)
         includes = []
         for cell in cells:
             path = args.netlists / f"{cell}.spice"

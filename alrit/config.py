@@ -147,16 +147,22 @@ SPEC_KEYS = (
     ("read",   "weak_sigma",        0.0,   8.0),
     ("read",   "edge_ps",           1.0,   1000.0),
     ("read",   "line_ramp_ps",      1.0,   2000.0),
+    ("read",   "tsae_code",         0,     7),
     ("column", "rows",              1,     256),
     ("column", "rbl_wire_ff",       0.0,   100.0),
     ("column", "select_drain_ff",   0.0,   100.0),
     ("column", "precharge_w_um",    0.15,  10.0),
     ("column", "comparator_ff",     0.0,   100.0),
+    ("column", "sae_ff",            0.0,   100.0),
+    ("column", "sae_wire_ff",       0.0,   100.0),
     ("row",    "columns",           1,     256),
     ("row",    "lp_rise_max_mv",    0.0,   200.0),
     ("row",    "path_max_ohm",      1.0,   10000.0),
     ("row",    "line_ohm_per_cell", 0.0,   100.0),
     ("row",    "encoder_ohm",       0.0,   "path_max_ohm"),
+    ("row",    "wwl_cell_ff",       0.0,   100.0),
+    ("row",    "rwl_cell_ff",       0.0,   100.0),
+    ("row",    "sel_ff",            0.0,   100.0),
     ("vmid",   "r_out_ohm",         0.0,   100000.0),
     ("vmid",   "c_pf",              0.0,   1000.0),
     ("reference", "step_mv",        1.0,   200.0),
@@ -170,7 +176,7 @@ SPEC_KEYS = (
     ("vmid",   "rbl_ff",            0.0,   1000.0),
     ("cell",   "height_um",         1.0,   20.0),
 )
-WHOLE = {("column", "rows"), ("row", "columns")}
+WHOLE = {("column", "rows"), ("row", "columns"), ("read", "tsae_code")}
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 

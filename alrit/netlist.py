@@ -14,10 +14,14 @@ def um(value):
     return f"{value:.3f}u"
 
 
-def render(template, out, **values):
+def render_text(template, **values):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "templates"),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    text = environment.get_template(template).render(um=um, **values)
+    return environment.get_template(template).render(um=um, **values)
+
+
+def render(template, out, **values):
+    text = render_text(template, **values)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
     return text

@@ -234,9 +234,15 @@ them was simulated, and all concern parts that are not built yet.
        new product.
      - A read returns the old weight, and WWL stays low until the read is
        latched.
-     - The pattern bench and the Verilog model, which both carry the case
-       (planned).
-     - not built yet, on the pending list
+     - The cycle bench (``cycle``) on the extracted tcim_control8,
+       tcim_rowdec8 and tcim_sae8 with one encoder, row and column, at
+       ss_cold and ff_hot: a read with +1 and a write of -1 in one cycle
+       latches the old +1, the next read gives -1, and WWL rises 1.5 to
+       1.7 ns after the latch (rows ``cycle_errors`` and ``cycle_spacing``).
+       The pattern bench of the 8x8 and the Verilog model's test are
+       planned.
+     - built in the control block; the pattern bench and the Verilog test
+       are on the pending list
    * - S-4
      - The fourth write address bit is not exercised
      - No bench writes the 16x16 or toggles WADDR[3], so a decoder that drops
@@ -244,8 +250,12 @@ them was simulated, and all concern parts that are not built yet.
      - The full 16-row periphery is run at transistor level with a few
        columns, writing a distinct word to each row through the pins and
        reading all rows back.
-     - A 16-row write bench with the full row periphery (planned).
-     - not built yet, on the pending list
+     - A 16-row write bench with the full row periphery (planned). At the
+       block level the decode bench steps tcim_rowdec16 through all 16
+       addresses, and the fault rowdec_bit_dropped, which drops the fourth
+       address bit of both decoders, must fail its row ``decode_rows``.
+     - the decoder's part built; the 16-row bench not built yet, on the
+       pending list
    * - S-5
      - The search reads a threshold before it has settled
      - A 20 uA ladder with 1.5 pF of decoupling has a time constant of about
@@ -285,9 +295,12 @@ calculation, and five cases held. They are listed in the table below.
        such cycles.
      - With RE low a write timer started by CLK and WE enables WWL, and the
        outputs keep their last values.
-     - Write-only, read-only and same-row cycles in the pattern bench and the
-       Verilog model's test (planned).
-     - not built yet, on the pending list
+     - The cycle bench (``cycle``), whose first cycle writes +1 with RE low:
+       WWL rises from the write timer, the cell flips and the outputs keep
+       their values (row ``cycle_errors``, at ss_cold and ff_hot). The
+       pattern bench of the 8x8 and the Verilog model's test are planned.
+     - built in the control block; the pattern bench and the Verilog test
+       are on the pending list
    * - C-2
      - The edge-rate rule and the 150 ohm path cannot both come from one
        device
@@ -677,8 +690,88 @@ in the table below.
      - CI timed on two cores.
      - built
 
-9. Blocks built
-===============
+9. Findings while building the row periphery and control
+========================================================
+
+The runs of the decoders, the sense enable and the cycle gave five findings.
+They are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 30 8 30 30 12
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - P-1
+     - The TSAE chain stays high into the next read
+     - A plain chain of delay cells falls one stage at a time after RWL_EN
+       falls. In the first sae run (schematic, tt) code 6 fired 0.32 ns after
+       the replica line, because its tap was still high from the read
+       before, and code 7 counted the previous pulse.
+     - serious
+     - Every tap is gated by the replica's far end, so the chain clears
+       within one stage. The control block's delays are gated by their
+       inputs in the same way.
+     - The sae bench, whose eight pulses are 1 ns apart, and
+       tests/test_logic.py (the taps fall with the replica).
+     - built
+   * - P-2
+     - Code 0 comes later than the development at the fast corners
+     - With a far-end sg13g2_buf_1, a mux4 and mux2 tree and an AND
+       before the SAE buffer, code 0 took 590 ps at tt on the schematic
+       against a development of 293 ps. On the first extracted layout with a
+       NAND and NOR selection it was 441 ps at ff_hot against 403 ps, and
+       63 ps late at fs_hot.
+     - moderate
+     - A one-hot TSAE decode with NAND2, NAND4 and NOR2 levels, a
+       sg13g2_buf_4 at the far end for the chain, and code 0 taken from the
+       far end itself.
+     - Row ``sae_cover`` at the five corners of tcim_cell.
+     - built
+   * - P-3
+     - The precharge returns while RWL is still high
+     - PCH_B followed the read phase directly and fell 0.21 ns before RWL
+       in the first cycle run at ss_cold, so the precharge device and the
+       selected cell fought for RBL.
+     - moderate
+     - PCH_B is the OR of the read phase and RWL_EN, through one delay stage.
+     - The release_precharge spacings of row ``cycle_spacing``.
+     - built
+   * - P-4
+     - The cycle is two to three times the plan's
+     - On the extracted blocks a read and a write of one row take 10.4 ns
+       from CLK until the control is ready at ss_cold and 9.2 ns at tt,
+       against the 5 ns and 3 ns of the plan's budget, and a 10 ns clock
+       lost the next edge at ss_cold. RWL waits 2.4 ns
+       for LP and LN (the encoder's slow ramps), the latch wait covers the
+       comparators' 1.22 ns decision at 10 mV, and TSAE code 4 is needed at
+       ss_cold.
+     - moderate
+     - None in these blocks. The minimum cycles of every corner are
+       measured and reported for the datasheet, and the macro benches take
+       their cycles from them (C-3). A faster comparator (K-4) and an
+       encoder replica for the settling wait are the levers.
+     - The cycle bench's ready times, report "Row periphery and control on
+       their extracted layouts".
+     - open, for the budget of the macro benches
+   * - P-5
+     - The decoder's outputs are not on the row lines' tracks
+     - The track assigner of the standard-cell rows places each row's WWL,
+       SEL and RWL at the right edge where it finds room, which differs from
+       row to row and from the bitcell's Metal3 tracks.
+     - moderate
+     - The positions are recorded by the generator. The macro assembly joins
+       them to the encoders and row lines.
+     - The tcim8x8 layout and its lvs (planned).
+     - open, with the 8x8
+
+10. Blocks built
+================
 
 The bitcell (tcim_bitcell), the row encoder (tcim_rowenc) and the column
 periphery (tcim_column) are built so far. The bitcell's hold, write and
@@ -697,3 +790,12 @@ signed off in drc, lvs and pex beside the others, and their rows run at the
 five corners of tcim_cell. The open-branch twin of fault (d) must fail the
 ladder_error row. The figures are in the report "Thresholds and mid rail on
 their extracted layouts".
+
+The row decoders (tcim_rowdec8 and tcim_rowdec16), the sense enables
+(tcim_sae8 and tcim_sae16) and the controls (tcim_control8 and
+tcim_control16) are rows of sg13g2_stdcell gates, signed off in drc, lvs
+and pex beside the others. The decode bench runs every address of both
+decoders at ss_cold and ff_hot, the sae bench every TSAE code at the five
+corners, and the cycle bench the write-only, read-only and same-row cycles
+at ss_cold and ff_hot. The figures are in the report "Row periphery and
+control on their extracted layouts".

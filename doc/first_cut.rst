@@ -297,3 +297,71 @@ reference_wakeup       300 ns       the wake-up time of the datasheet, taken equ
 reference_standby      0.5 uA       the periphery's share of the standby budget
                                     (Section 11.2), at 27 C
 =====================  ===========  ===================================================
+
+10. Row periphery and control
+=============================
+
+The decoders, the sense enable and the control block are built of
+sg13g2_stdcell gates, placed in rows of the 3.78 um cell height and routed on
+Metal2 to Metal4 by the generator. Their gates and nets are given once, in
+the block descriptions of the tool, and the netlist and the layout are both
+written from them.
+
+Each decoder predecodes its address into two groups of lines. For 3 bits the
+low group is bit 0 and its complement and the high group the four products
+of bits 1 and 2; for 4 bits each group takes two bits. The enable of the
+word line is folded into the high group, so a row is one NAND2 of a low and
+a high line and an inverter. WWL and RWL are driven by sg13g2_inv_4 and SEL
+by sg13g2_inv_2. RWL is SEL gated by RWL_EN in a second NAND2, so the encoder
+is selected before the read word line rises. The row loads for the decoder
+bench come from an AC run at tt on the extracted row of 17 cells: 1.65 fF of
+WWL and 0.96 fF of RWL per cell, and 10.3 fF for the SEL input of one
+encoder.
+
+The sense enable drives a dummy row of bitcells through the same NAND2 and
+inverter as a decoder row, with the dummy's WWL, LP and LN at VSS, so that
+each select device loads the line as in a read of -1. Code 0 senses the far
+end of the dummy row directly. The other seven taps follow a chain of
+sg13g2_dlygate4sd1_1 stages, each gated by the far end, so that the whole
+chain clears within one stage when RWL_EN falls. TSAE is decoded statically
+into one-hot selects, and the selected tap passes NAND2, NAND4 and NOR2
+levels to an sg13g2_inv_8 that drives SAE. SAE carries 11.7 fF per column
+(both comparators, from an AC run at tt on their extracted netlists) and
+0.8 fF of wire.
+
+The control block registers every input on the rising edge of CLK gated by
+EN, and sets ACT, which starts the cycle. ACT with RE selects the encoder
+(SEL_EN) and ends the precharge. RWL_EN follows after a chain of five
+sg13g2_dlygate4sd3_1 stages, sized so that RWL rises after LP and LN have
+settled within 10 mV of their level at ss_cold on the extracted row (the
+edge bench gives 1.70 ns from SEL). The read counts as latched three
+further stages after SAE, which covers the comparators' decision of
+1.22 ns at ss_cold and 10 mV of overdrive. WWL_EN rises at that point when
+RE is high, and after one stage from ACT (the write timer) when RE is low,
+and falls after a pulse of two stages. The last phase of the cycle clears
+ACT. Every chain is gated by its own input, so it clears within one stage,
+and the precharge returns only once RWL_EN has fallen. The replica column's
+write data (RDIN) is the inverse of the registered WADDR[0].
+
+The TVH and TVL decoders sit in tcim_ladder beside their selectors, and the
+TSAE decoder in the sense enable, so the control block holds none.
+
+The project's rows of these blocks and the source of each limit are listed
+in the table below.
+
+=====================  ===========  ===================================================
+Row                    Limit        Derivation
+=====================  ===========  ===================================================
+decode_rows            0            exactly one WWL, RWL and SEL high with the enables
+                                    high, and none with them low, for every address
+sae_step               50 ps        five of the bench's 10 ps time steps, so that each
+                                    code moves SAE later by a step of the circuit
+sae_cover              0 ps         the RBL development of the column (0 below VH and
+                                    -1 below VL by the 50 mV sense margin) lies
+                                    between the delays of codes 0 and 7
+cycle_errors           0            every read latches its product, the same-row
+                                    read the old one, and every write is done
+cycle_spacing          50 ps        two phases that must not overlap stay apart at
+                                    their half-supply crossings by five of the
+                                    bench's 10 ps time steps
+=====================  ===========  ===================================================

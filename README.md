@@ -30,7 +30,7 @@ runs the named benches at a corner that the configurations do not hold
 ## 2. Design
 
 alrit sizes and generates a ternary-weight compute-in-memory SRAM on IHP
-SG13G2. Five blocks are built so far, each carried from the committed sizes
+SG13G2. Eight blocks are built so far, each carried from the committed sizes
 through netlist, layout, extraction and sign-off. tcim_bitcell is a 9T cell
 with a 6T write block and a pass-transistor XNOR read port. tcim_rowenc, one
 per array row, drives the cell row's LP and LN to VDD, VMID or VSS from the
@@ -38,7 +38,11 @@ ternary input A, B and parks both at VDD when its row is not selected.
 tcim_column, one under every array column, precharges RBL, senses it against
 VH and VL and drives BL and BLB for a write. tcim_ladder gives VH and VL from an rppd
 string, each through a 3-bit selector, and the set point of VMID, which
-tcim_vmid holds against the read current of a whole row.
+tcim_vmid holds against the read current of a whole row. The row periphery
+and the control are built of sg13g2_stdcell gates: tcim_rowdec8 and
+tcim_rowdec16 decode the write and read rows, tcim_sae8 and tcim_sae16 time
+SAE from a replica row through eight TSAE taps, and tcim_control8 and
+tcim_control16 register the inputs and run the phases of a cycle.
 
 The encoder decodes A and B with pass gates controlled by A, A_bar, B and
 B_bar, gates the result with SEL, and passes each level to each line through
@@ -187,11 +191,35 @@ regulator's bias and its sink. The codes are given in the table below.
 Each code k gives VH = 0.900 V + k x 25 mV and VL = 0.100 V + k x 25 mV at
 1.2 V, and both follow VDD in proportion.
 
+The decoders, sense enables and controls are rows of kit standard cells
+whose GDS is read from the PDK at build time and placed as instances, routed
+on Metal2 to Metal4 with Metal5 and above left free. The gates and nets of
+each block are listed once in `alrit/rowdec.py`, `alrit/sae.py` and
+`alrit/control.py`, and both the netlist and the layout are written from
+that list. Their sizes are given in the table below.
+
+| Cell           | Width x height (um) | Rows                                   |
+|----------------|---------------------|----------------------------------------|
+| tcim_rowdec8   | 24.00 x 30.24       | one per array row                      |
+| tcim_rowdec16  | 24.00 x 60.48       | one per array row                      |
+| tcim_sae8      | 60.00 x 15.12       | chain, dummy row of 9 cells, selection, TSAE decode |
+| tcim_sae16     | 70.56 x 15.12       | chain, dummy row of 17 cells, selection, TSAE decode |
+| tcim_control8  | 59.52 x 30.24       | registers, then the phase logic        |
+| tcim_control16 | 59.52 x 37.80       | registers, then the phase logic        |
+
+A cycle starts on the rising edge of CLK while EN is high. A read selects
+the encoder and ends the precharge at once, raises RWL once LP and LN have
+settled, and counts as latched a comparator decision after SAE. A write
+raises WWL after that latch when RE is high, so a read and a write of one
+row return the old product, and after a short timer when RE is low. The
+outputs keep their values through a cycle without a read.
+
 ## 6. Benches
 
 The benches are listed in the table below. hold, write and disturb are
 written by hand, and the others are rendered from `specs/tcim.toml` by
-`alrit build`. In the truth and edge benches VMID is still a source with
+`alrit build`, except decode, which `alrit.logicbenches` writes at each run
+under signoff, once the far ends of the extracted rows are known. In the truth and edge benches VMID is still a source with
 the output resistance budgeted for the regulator (100 ohm) and its 6.5 pF.
 The rowcurrent bench holds each row on its own extracted tcim_vmid, and the
 column bench takes VH, VL and VMID from the extracted tcim_ladder and
@@ -215,6 +243,9 @@ tcim_vmid.
 | vmid_loop  | tcim_vmid with its loop broken at SENSE, and a 70 uA load step | phase_margin, overshoot_pct, step_rise_mv |
 | wakeup     | tcim_ladder and tcim_vmid from EN rising            | wakeup_ns                        |
 | standby    | tcim_ladder and tcim_vmid with EN low               | standby_ua                       |
+| sae        | tcim_sae8 and tcim_sae16 at every TSAE code, beside a column read of 0 and -1 | d0_16_ps to d7_16_ps, step_ps, dev_ps, cover_ps |
+| decode     | tcim_rowdec8 and tcim_rowdec16 at every address, row 0 on an extracted row | errors, edges and delays at the far end |
+| cycle      | tcim_control8, tcim_rowdec8, tcim_sae8, an encoder, a row and a column through five cycles | errors, spacing_ps, ready times |
 
 ## 7. Repository
 
