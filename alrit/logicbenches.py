@@ -2,9 +2,14 @@
 # logicbenches.py  testbenches of the decoders, sense enable and cycle
 # ----------------------------------------------------------------------
 
+import bisect
+import os
+import re
+import sys
 from dataclasses import dataclass
+from pathlib import Path
 
-from . import netlist
+from . import config, control, energy, measure, netlist, rowdec, spice
 from .benches import INPUTS, LEVELS, Wave, nested
 
 EDGE_NS = 0.05
@@ -111,9 +116,8 @@ def _decoder(rows, columns, vdd):
             waves[f"wa{bit}{suffix}"].to(base, vdd * ((rows - 1 - address) >> bit & 1))
         for name, rise in (("sel_en", ENABLE_NS), ("wwl_en", ENABLE_NS), ("rwl_en", RWL_NS)):
             waves[f"{name}{suffix}"].to(base + rise, vdd).to(base + RELEASE_NS, 0)
-    from .rowdec import ports
     connections = tuple(f"{port.lower()}{suffix}" if port not in ("VDD", "VSS") else port.lower()
-                        for port in ports(bits))
+                        for port in rowdec.ports(bits))
     return Decoder(rows, columns, connections, {name: str(wave) for name, wave in waves.items()})
 
 
@@ -122,22 +126,22 @@ def far_ends(netlist_text, columns):
     pieces on the gates of the last cell's write and select devices. A schematic has no pieces, and
     its far end is the port (None)."""
     cell = f"tcim_bitcell_1x{columns}"
-    import re
-    match = re.search(rf"(?ims)^\.subckt\s+{cell}\b[^\n]*\n(.*?)^\.ends", netlist_text)
-    if match is None:
-        raise BenchError(f"the netlist holds no subcircuit {cell}")
-    body = re.sub(r"\n\+", " ", match[1])
+    try:
+        _, body = energy.subcircuit(netlist_text, cell)
+    except energy.EnergyError:
+        raise BenchError(f"the netlist holds no subcircuit {cell}") from None
     last = columns - 1
     found = {}
     for line, bitline in (("WWL0", f"BL{last}"), ("RWL0", f"RBL{last}")):
         piece = re.compile(rf"^{line}(__\w+)?$", re.I)
         terminal = re.compile(rf"^{bitline}(__\w+)?$", re.I)
-        gates = {words[2] for words in (text.split() for text in body.split("\n"))
+        gates = {words[2] for words in (text.split() for text in body)
                  if len(words) > 4 and words[0][0] in "Xx" and piece.match(words[2])
                  and (terminal.match(words[1]) or terminal.match(words[3]))}
+        text = "\n".join(body)
         if len(gates) == 1:
             found[line] = gates.pop()
-        elif not gates and not re.search(rf"(?i)\b{line}__", body) and re.search(rf"(?i)\b{line}\b", body):
+        elif not gates and not re.search(rf"(?i)\b{line}__", text) and re.search(rf"(?i)\b{line}\b", text):
             found[line] = None
         else:
             raise BenchError(f"{cell}: {len(gates)} far-end pieces of {line} on the devices of column {last}")
@@ -146,7 +150,6 @@ def far_ends(netlist_text, columns):
 
 def _value(times, values, at):
     """values at time at, by linear interpolation."""
-    import bisect
     index = bisect.bisect_left(times, at)
     if index <= 0 or index >= len(times):
         raise BenchError(f"no sample around {at * 1e9:.3f} ns")
@@ -243,10 +246,6 @@ def decode_deck(header, netlist_text_path, netlist_text, spec, data):
 
 def run_decode(spec_path):
     """The decode bench under signoff: reads its header and netlist, runs ngspice, prints figures."""
-    import os
-    from pathlib import Path
-    from . import config, measure, spice
-
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -368,16 +367,14 @@ def cycle(spec, out):
     errors = [f"e{index}" for index, item in enumerate(cycles) if item.read]
     errors += [f"w{index}" for index, item in enumerate(cycles) if item.write is not None]
 
-    from .control import ports as control_ports
-    from .rowdec import ports as decoder_ports
-    control = [port.lower() for port in control_ports(3, 8)]
-    decoder = [port.lower() for port in decoder_ports(3)]
+    control_pins = [port.lower() for port in control.ports(3, 8)]
+    decoder = [port.lower() for port in rowdec.ports(3)]
     other_rbl = (CYCLE_ROWS - 1) * (column["rbl_wire_ff"] + column["select_drain_ff"])
     return netlist.render(
         "benches/cycle.sp.j2", out, vdd=vdd, vh=read["vh_v"], vl=read["vl_v"], vmid=vmid,
         r_out_ohm=spec["vmid"]["r_out_ohm"], c_pf=spec["vmid"]["c_pf"], row=CYCLE_ROW, rows=CYCLE_ROWS,
         columns=CYCLE_COLUMNS, period_ns=CYCLE_PERIOD_NS, cycles=cycles, restored_mv=RESTORED_MV,
-        control=control, decoder=decoder, tsae_bits=[int(read["tsae_code"]) >> bit & 1 for bit in range(3)],
+        control=control_pins, decoder=decoder, tsae_bits=[int(read["tsae_code"]) >> bit & 1 for bit in range(3)],
         sae_ff=_sae_load(spec, CYCLE_COLUMNS - 1), rbl_ff=round(other_rbl, 2), load_ff=5,
         precharge_w_um=column["precharge_w_um"], wwl_ff=round(CYCLE_COLUMNS * row["wwl_cell_ff"], 2),
         rwl_ff=round(CYCLE_COLUMNS * row["rwl_cell_ff"], 2), sel_ff=row["sel_ff"],
@@ -391,7 +388,6 @@ RENDERED = (sae, cycle)
 
 
 def main(argv=None):
-    import sys
     arguments = sys.argv[1:] if argv is None else argv
     if arguments[:1] != ["decode"]:
         print("usage: python -m alrit.logicbenches decode [SPEC]", file=sys.stderr)
