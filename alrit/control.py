@@ -1,21 +1,13 @@
 # ----------------------------------------------------------------------
 # control.py  input registers and the phases of a read and a write cycle
 # ----------------------------------------------------------------------
-# CLK rising sets ACT. ACT ends the precharge and lets the selected
-# encoder drive LP and LN (SEL_EN); RWL follows once the lines have
-# settled (RWL_EN), and the precharge returns only after RWL has fallen. The sense enable comes back from the SAE block,
-# and the read counts as latched a comparator decision after it. WWL is
-# enabled after that latch when RE is high, or by a write timer when it is
-# low, and stays high for a timed pulse. The end of the last phase clears
-# ACT. Every delay rises through its chain and falls at once with ACT, so
-# the next cycle can start as soon as ACT has cleared.
 
 from .stdcell import Block, Gate, bus, kit_widths
 
-SETTLE_CELLS = ("sg13g2_dlygate4sd3_1",) * 5     # LP and LN settling before RWL
-LATCH_CELLS = ("sg13g2_dlygate4sd3_1",) * 3      # comparator decision after SAE
-TIMER_CELLS = ("sg13g2_dlygate4sd3_1",)          # bitlines driven before a write-only WWL
-PULSE_CELLS = ("sg13g2_dlygate4sd3_1",) * 2      # WWL pulse
+SETTLE_CELLS = ("sg13g2_dlygate4sd3_1",) * 5    # LP and LN settling before RWL
+LATCH_CELLS  = ("sg13g2_dlygate4sd3_1",) * 3    # comparator decision after SAE
+TIMER_CELLS  = ("sg13g2_dlygate4sd3_1",)        # bitlines driven before a write-only WWL
+PULSE_CELLS  = ("sg13g2_dlygate4sd3_1",) * 2    # WWL pulse
 
 
 def _delay(prefix, source, output, cells):
@@ -50,6 +42,7 @@ def block(bits, width):
                   _register("RWE", "WE", "WE_Q"), _register("RRE", "RE", "RE_Q")]
     registers += [_register(f"RD{bit}", f"DIN{bit}", f"DQ{bit}") for bit in range(width)]
 
+    # Clock gating and the cycle flag, cleared by the end of the last phase
     clock = [
         Gate("HI", "sg13g2_tiehi", {"L_HI": "HI"}),
         Gate("CG", "sg13g2_and2_1", {"A": "CLK", "B": "EN", "X": "CLK_G"}),
@@ -58,17 +51,22 @@ def block(bits, width):
                                        "Q_N": "ACT_N"}),
         Gate("CLR", "sg13g2_nor2b_1", {"A": "DONE", "B_N": "EN", "Y": "CLEAR_B"}),
     ]
+    # Read phases
     read = [
         Gate("RDA", "sg13g2_and2_1", {"A": "ACT", "B": "RE_Q", "X": "READ"}),
         Gate("SELB", "sg13g2_buf_4", {"A": "READ", "X": "SEL_EN"}),
         *_delay("ST", "READ", "RWL_GO", SETTLE_CELLS),
         Gate("RWLB", "sg13g2_buf_4", {"A": "RWL_GO", "X": "RWL_EN"}),
+
+        # The precharge returns only once RWL_EN has fallen, so that it never
+        # fights a selected cell for RBL.
         Gate("PCO", "sg13g2_or2_1", {"A": "READ", "B": "RWL_EN", "X": "PCH_OR"}),
         Gate("PCD", "sg13g2_dlygate4sd1_1", {"A": "PCH_OR", "X": "PCH_D"}),
         Gate("PCHB", "sg13g2_buf_4", {"A": "PCH_D", "X": "PCH_B"}),
         Gate("SNS", "sg13g2_and2_1", {"A": "SAE", "B": "READ", "X": "SENSED"}),
         *_delay("LT", "SENSED", "LATCHED", LATCH_CELLS),
     ]
+    # Write phases: after the read's latch when RE is high, after the timer when it is low
     write = [
         *_delay("WT", "ACT", "TIMED", TIMER_CELLS),
         Gate("WS", "sg13g2_mux2_1", {"A0": "TIMED", "A1": "LATCHED", "S": "RE_Q", "X": "W_START"}),
@@ -80,6 +78,7 @@ def block(bits, width):
         Gate("WENB", "sg13g2_buf_4", {"A": "WEN_I", "X": "WEN"}),
         Gate("RDI", "sg13g2_inv_1", {"A": "WA0", "Y": "RDIN"}),
     ]
+    # End of cycle
     done = [
         Gate("DR", "sg13g2_mux2_1", {"A0": "ACT", "A1": "LATCHED", "S": "RE_Q", "X": "R_DONE"}),
         Gate("DW", "sg13g2_mux2_1", {"A0": "R_DONE", "A1": "W_END", "S": "WE_Q", "X": "DONE"}),

@@ -30,10 +30,10 @@ def _sae_load(spec, columns):
 # Sense enable
 # ----------------------------------------------------------------------
 
-SAE_PULSE_NS = 3.5    # RWL_EN high, longer than code 7 at ss_cold
-SAE_PERIOD_NS = 4.5
+SAE_PULSE_NS   = 3.5    # RWL_EN high, longer than code 7 at ss_cold
+SAE_PERIOD_NS  = 4.5
 READ_PERIOD_NS = 5.0
-READ_AT_NS = 1.0
+READ_AT_NS     = 1.0
 
 
 def sae(spec, out):
@@ -83,13 +83,13 @@ def sae(spec, out):
 # Decoders
 # ----------------------------------------------------------------------
 
-DECODE_START_NS = 0.2
+DECODE_START_NS  = 0.2
 DECODE_PERIOD_NS = 3.0
-OFF_AT_NS = 0.6       # after the addresses change, every enable low
-ENABLE_NS = 0.7       # SEL_EN and WWL_EN rise
-RWL_NS = 1.2          # RWL_EN rises
-ON_AT_NS = 2.4
-RELEASE_NS = 2.5
+OFF_AT_NS        = 0.6       # after the addresses change, every enable low
+ENABLE_NS        = 0.7       # SEL_EN and WWL_EN rise
+RWL_NS           = 1.2       # RWL_EN rises
+ON_AT_NS         = 2.4
+RELEASE_NS       = 2.5
 
 
 class BenchError(Exception):
@@ -267,12 +267,12 @@ def run_decode(spec_path):
 # ----------------------------------------------------------------------
 
 CYCLE_PERIOD_NS = 12.0
-CYCLE_START_NS = 1.0
-CYCLE_ROW = 5
-CYCLE_ROWS = 8
-CYCLE_COLUMNS = 9
-RESTORED_MV = 50
-SETTLED_V = 0.01      # a line within this of its level has settled
+CYCLE_START_NS  = 1.0
+CYCLE_ROW       = 5
+CYCLE_ROWS      = 8
+CYCLE_COLUMNS   = 9
+RESTORED_MV     = 50
+SETTLED_V       = 0.01      # a line within this of its level has settled
 
 
 @dataclass(frozen=True)

@@ -1,9 +1,6 @@
 # ----------------------------------------------------------------------
 # rowdec.py  write and read word-line decoders of sg13g2_stdcell gates
 # ----------------------------------------------------------------------
-# One standard-cell row per array row. The low address bits are predecoded
-# into LOW lines and the high bits, with the enable, into HIGH lines; each
-# row ANDs one line of each. The predecoders fill the left end of the rows.
 
 from .stdcell import Block, Gate, bus
 

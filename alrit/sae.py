@@ -1,12 +1,6 @@
 # ----------------------------------------------------------------------
 # sae.py  self-timed sense enable with its replica row and TSAE taps
 # ----------------------------------------------------------------------
-# RWL_EN drives a replica row through the same NAND and driver as a row
-# of the decoder. The replica is a dummy row of bitcells with its write
-# word line and both source lines at VSS, so every select device loads it
-# as a read of -1 does. Its far end starts a chain of eight taps and TSAE
-# picks one. Each tap is gated by the far end, so the whole chain clears
-# within one stage when RWL_EN falls and the next read finds it low.
 
 from .stdcell import Block, Gate, bus
 
@@ -15,6 +9,8 @@ STEP_CELL = "sg13g2_dlygate4sd1_1"
 
 
 def _dummy(columns):
+    """A dummy row with its write word line and both source lines at VSS, so that every select
+    device loads the replica line as in a read of -1."""
     pins = {f"{net}{column}": f"D{net}{column}" for column in range(columns) for net in ("BL", "BLB", "RBL")}
     pins.update({"WWL0": "VSS", "LP0": "VSS", "LN0": "VSS", "RWL0": "RWL_R"})
     return Gate("DUMMY", f"tcim_bitcell_1x{columns}", pins)
@@ -27,12 +23,15 @@ def ports():
 def block(columns, step_cell=STEP_CELL):
     """The sense enable of a macro of columns columns, the replica included."""
     taps = [f"T{tap}" for tap in range(TAPS)]
+    # Replica driver, the NAND and inverter of a decoder row
     gates = [
         Gate("HI", "sg13g2_tiehi", {"L_HI": "HI"}),
         Gate("RN", "sg13g2_nand2_1", {"A": "HI", "B": "RWL_EN", "Y": "RWL_R_B"}),
         Gate("RD", "sg13g2_inv_4", {"A": "RWL_R_B", "Y": "RWL_R"}),
         Gate("FAR", "sg13g2_buf_4", {"A": "RWL_R", "X": "T0"}),
     ]
+    # Each tap is gated by the far end, so the whole chain clears within one
+    # stage when RWL_EN falls and the next read finds it low.
     for tap in range(1, TAPS):
         gates += [Gate(f"D{tap}", step_cell, {"A": taps[tap - 1], "X": f"U{tap}"}),
                   Gate(f"G{tap}", "sg13g2_and2_1", {"A": "T0", "B": f"U{tap}", "X": taps[tap]})]
