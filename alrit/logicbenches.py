@@ -188,9 +188,9 @@ def decode_errors(times, traces, rows, vdd, suffix):
 def edges(times, values, vdd, after, before):
     """10 to 90% rise and 90 to 10% fall in ps of the pulse between after and before, in s."""
     low, high = 0.1 * vdd, 0.9 * vdd
-    up = _crossing(times, values, high, True, after, before) - _crossing(times, values, low, True, after, before)
     top = _crossing(times, values, high, True, after, before)
-    down = (_crossing(times, values, low, False, top, before) - _crossing(times, values, high, False, top, before))
+    up = top - _crossing(times, values, low, True, after, before)
+    down = _crossing(times, values, low, False, top, before) - _crossing(times, values, high, False, top, before)
     return up * 1e12, down * 1e12
 
 
@@ -256,9 +256,9 @@ def run_decode(spec_path):
     spec["supply"]["vdd_v"] = vdd
     text, decoders, names = decode_deck(header, cells, Path(cells).read_text(), spec, "decode.txt")
     spice.run(folder, "decode", text)
-    columns = measure.read_columns(folder / "decode.txt", 2 * len(names))
+    columns = measure.read_columns(folder / "decode.txt", 1 + len(names))
     times = columns[0]
-    traces = {name: columns[2 * index + 1] for index, name in enumerate(names)}
+    traces = dict(zip(names, columns[1:]))
     return decode_figures(times, traces, decoders, vdd)
 
 
