@@ -140,7 +140,7 @@ def energy(args):
     from . import energy as counting
 
     spec = config.read_spec(args.spec)
-    header = f".lib {spice.kit_models()}/cornerMOSlv.lib mos_tt\n.temp 27"
+    header = f".lib {spice.kit_models()}/cornerMOSlv.lib mos_tt\n.temp 27\n{spice.SEED_LINE}"
     try:
         results = counting.compare(args.netlists, args.benches / "comparator.sp", args.out, header,
                                    spec["supply"]["vdd_v"])
@@ -183,7 +183,7 @@ def crossing(args):
     folder = args.out / f"{args.process}_{args.temp:g}_{args.res}_{args.vdd:g}"
     models = spice.kit_models()
     header = [f".lib {models}/cornerMOSlv.lib mos_{args.process}", f".lib {models}/cornerRES.lib res_{args.res}",
-              f".temp {args.temp:g}"]
+              f".temp {args.temp:g}", spice.SEED_LINE]
     failed = []
     for name in args.benches:
         render, cells, shown = CROSSING_RUNS[name]

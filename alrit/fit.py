@@ -100,6 +100,7 @@ def _deck(kind, w_um, l_um, process, temp):
     return f"""* fit  {MODELS[kind]} w={w_um}u l={l_um}u at {process} {temp} C
 .lib cornerMOSlv.lib mos_{process}
 .temp {temp}
+{spice.SEED_LINE}
 Vd d 0 {at(VDD)}
 Vg g 0 {at(0)}
 Vs s 0 {at(0)}

@@ -221,7 +221,8 @@ def decode_figures(times, traces, decoders, vdd):
 
 
 def decode_deck(header, netlist_text_path, netlist_text, spec, data):
-    """The deck of one run, and the decoders with the trace of each probe in order."""
+    """The deck of one run, and the decoders with the trace of each probe in order. The header's
+    text goes into the deck, so that its seed line is the deck's own."""
     vdd = spec["supply"]["vdd_v"]
     row = spec["row"]
     decoders = [_decoder(8, 9, vdd), _decoder(16, 17, vdd)]
@@ -238,7 +239,7 @@ def decode_deck(header, netlist_text_path, netlist_text, spec, data):
             probes.append(f"v(xr{decoder.rows}.{ends[line].lower()})" if ends[line] else f"v({port})")
             names.append(f"far_{line[:3].lower()}{suffix}")
     text = netlist.render_text(
-        "benches/decode.sp.j2", header=header, netlist=netlist_text_path, vdd=vdd, decoders=decoders,
+        "benches/decode.sp.j2", header=header.rstrip("\n"), netlist=netlist_text_path, vdd=vdd, decoders=decoders,
         wwl_cell_ff=row["wwl_cell_ff"], rwl_cell_ff=row["rwl_cell_ff"], sel_ff=row["sel_ff"], period_ns=DECODE_PERIOD_NS,
         step_ps=10, stop_ns=DECODE_START_NS + 16 * DECODE_PERIOD_NS, data=data, probes=probes)
     return text, decoders, names
@@ -254,12 +255,16 @@ def run_decode(spec_path):
     spec = config.read_spec(spec_path)
     vdd = float(os.environ.get("SIGNOFF_VDD") or spec["supply"]["vdd_v"])
     spec["supply"]["vdd_v"] = vdd
-    text, decoders, names = decode_deck(header, cells, Path(cells).read_text(), spec, "decode.txt")
+    text, decoders, names = decode_deck(Path(header).read_text(), cells, Path(cells).read_text(), spec,
+                                          "decode.txt")
     spice.run(folder, "decode", text)
-    columns = measure.read_columns(folder / "decode.txt", 1 + len(names))
-    times = columns[0]
-    traces = dict(zip(names, columns[1:]))
-    return decode_figures(times, traces, decoders, vdd)
+    return read_decode(folder / "decode.txt", decoders, names, vdd)
+
+
+def read_decode(path, decoders, names, vdd):
+    """The decode figures from the traces that the deck wrote, one column per probe name."""
+    columns = measure.read_columns(path, 1 + len(names))
+    return decode_figures(columns[0], dict(zip(names, columns[1:])), decoders, vdd)
 
 
 # ----------------------------------------------------------------------

@@ -13,7 +13,13 @@ NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # A control block prints a vector of another plot with the plot's name in front (tran1.name)
 FIGURE  = re.compile(rf"(?m)^[ \t]*(?:[a-z]+\d+\.|const\.)?(\w+)[ \t]*=[ \t]*({NUMBER})(?:[ \t]+(?:at|from|with)[ \t]*=.*)?[ \t]*$")
 FAILURE = re.compile(r"(?m)^\s*(?:Error|ERROR|error:|\.?meas\b.*\bfailed)")
+SEEDED  = re.compile(r"(?im)^[ \t]*\.options?\b[^\n]*\bseed[ \t]*=[ \t]*\d+")
 TAIL    = 2000
+
+# The kit draws its mismatch again at every expansion of the netlist, so a
+# reset or an alterparam gives a new die unless the deck fixes the seed.
+SEED      = 1
+SEED_LINE = f".option seed={SEED}"
 
 
 class SpiceError(Exception):
@@ -53,6 +59,9 @@ def run(folder, name, text, kit=KITS[0]):
     environment = prepare(folder, kit)
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(text)
+    if not SEEDED.search(text):
+        raise SpiceError(f"{deck}: the deck sets no '.option seed', so a reset or an alterparam would draw "
+                         f"another mismatch sample; add '{SEED_LINE}'")
 
     # Give no time-out. The project limits runs by count, never by seconds.
     try:

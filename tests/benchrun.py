@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 def header(process="tt", temp=27):
     return (f".lib {spice.kit_models()}/cornerMOSlv.lib mos_{process}\n"
             f".temp {temp}\n"
+            f"{spice.SEED_LINE}\n"
             f".include {ROOT}/cells/tcim_bitcell.spice\n")
 
 

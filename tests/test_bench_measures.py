@@ -46,7 +46,7 @@ def truth_reads(tmp_path):
 def run_truth(tmp_path, levels):
     text, reads = truth_reads(tmp_path)
     source = held("rbl", [time - 0.3 for _, time in reads], [levels[name] for name, _ in reads])
-    deck = f"* truth measures\n{source}\n{measures(text)}\n.end\n"
+    deck = f"* truth measures\n{spice.SEED_LINE}\n{source}\n{measures(text)}\n.end\n"
     return spice.run(tmp_path / "run", "measures", deck)
 
 
@@ -89,7 +89,7 @@ def test_truth_zero_margin_is_the_least_in_either_order(tmp_path, first, second)
 
 def test_truth_without_its_node_fails(tmp_path):
     text, _ = truth_reads(tmp_path)
-    deck = f"* truth measures with no RBL\nVother other 0 0\n{measures(text)}\n.end\n"
+    deck = f"* truth measures with no RBL\n{spice.SEED_LINE}\nVother other 0 0\n{measures(text)}\n.end\n"
     with pytest.raises(spice.SpiceError):
         spice.run(tmp_path / "run", "measures", deck)
 
@@ -134,7 +134,7 @@ def run_edge(tmp_path, edges_ns, bumps=None):
                 bump = bumps.get(node, 0.0)
                 sources.append(ramp(f"q{load}{column}{side}", [(0, 0), (2, 0), (2.1, bump), (2.5, bump), (2.6, 0)])
                                .replace(f" q{load}{column}{side} 0 ", f" {node} 0 ", 1))
-    deck = f"* edge measures\n" + "\n".join(sources) + f"\n{measures(text)}\n.end\n"
+    deck = f"* edge measures\n{spice.SEED_LINE}\n" + "\n".join(sources) + f"\n{measures(text)}\n.end\n"
     return spice.run(tmp_path / "run", "measures", deck)
 
 
@@ -190,7 +190,7 @@ def run_rowcurrent(tmp_path, rises):
             sources.append(f"Vl{line}{name} l{line}{name}_{columns - 1} 0 {{vmid}}")
         for column in range(columns):
             sources.append(f"Vrbl{name}{column} rbl{name}_{column} 0 {{vdd}}")
-    deck = "* rowcurrent measures\n" + "\n".join(sources) + f"\n{measures(text)}\n.end\n"
+    deck = f"* rowcurrent measures\n{spice.SEED_LINE}\n" + "\n".join(sources) + f"\n{measures(text)}\n.end\n"
     return spice.run(tmp_path / "run", "measures", deck)
 
 

@@ -41,7 +41,7 @@ def _run(tmp_path, bench, cells, edits=(), shifts=None):
         body = body.replace(old, new)
     title, _, rest = body.partition("\n")
     parts = [f".lib {spice.kit_models()}/cornerMOSlv.lib mos_tt", f".lib {spice.kit_models()}/cornerRES.lib res_typ",
-             ".temp 27"]
+             ".temp 27", spice.SEED_LINE]
     tmp_path.mkdir(parents=True, exist_ok=True)
     for name in cells:
         path = tmp_path / f"{name}.spice"

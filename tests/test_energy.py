@@ -11,7 +11,7 @@ CASE = ROOT / "tests/cases/energy_rc.spice"
 
 
 def _header():
-    return f".lib {spice.kit_models()}/cornerMOSlv.lib mos_tt\n.temp 27"
+    return f".lib {spice.kit_models()}/cornerMOSlv.lib mos_tt\n.temp 27\n{spice.SEED_LINE}"
 
 
 def test_flatten_renames_inner_nodes_and_ties_ports():

@@ -69,6 +69,7 @@ def test_stack_current_is_zero_without_drop():
 POINT = """* point  one operating point of a kit device
 .lib cornerMOSlv.lib mos_ss
 .temp -40
+.option seed=1
 Vd d 0 {vd}
 Vg g 0 {vg}
 Vs s 0 {vs}
@@ -139,6 +140,7 @@ def test_mismatch_card_missing_entry_fails(tmp_path):
 STACK = """* stack  a 0 read of one read stack into a lumped RBL
 .lib cornerMOSlv.lib mos_ss
 .temp -40
+.option seed=1
 Vdd vdd 0 {vdd}
 Vline line 0 {line}
 Ers gs 0 vol='v(rwl) - {select_vt}'
@@ -250,6 +252,7 @@ def test_level_device_resistance_matches_ngspice(tmp_path):
 ROW = """* row  peak read current of a row of cells through one level device
 .lib cornerMOSlv.lib mos_ss
 .temp -40
+.option seed=1
 .include {cells}
 Vdd vdd 0 {vdd}
 Vmid vmid 0 {vmid}

@@ -62,7 +62,7 @@ def fake_ladder(high=None, low=None, tau_high_ns=0.0, tau_low_ns=0.0, current_ua
 
 def run(tmp_path, bench, *cells):
     title, _, rest = bench.partition("\n")
-    head = f".lib {spice.kit_models()}/cornerMOSlv.lib mos_tt\n.temp 27"
+    head = f".lib {spice.kit_models()}/cornerMOSlv.lib mos_tt\n.temp 27\n{spice.SEED_LINE}"
     return spice.run(tmp_path, "bench", "\n".join([title, head, *cells, rest]))
 
 
@@ -198,8 +198,8 @@ def test_kickback_takes_the_larger_move(tmp_path, high, low):
                f"{latched[1] - 1:.3f}n {VDD} {latched[1] - 0.9:.3f}n 0)",
                f"Vql ql0 0 pwl(0 0 {latched[0] - 1:.3f}n 0 {latched[0] - 0.9:.3f}n {VDD} "
                f"{latched[1] - 1:.3f}n {VDD} {latched[1] - 0.9:.3f}n 0)"]
-    figures = spice.run(tmp_path / "run", "kick", "* kickback measures\n" + "\n".join(sources) + "\n"
-                        + measures(text) + "\n.end\n")
+    deck = f"* kickback measures\n{spice.SEED_LINE}\n" + "\n".join(sources) + "\n" + measures(text) + "\n.end\n"
+    figures = spice.run(tmp_path / "run", "kick", deck)
     assert figures["kick_vh_mv"] == pytest.approx(1000 * abs(high), abs=0.05)
     assert figures["kick_vl_mv"] == pytest.approx(1000 * abs(low), abs=0.05)
     assert figures["kickback_mv"] == pytest.approx(1000 * max(abs(high), abs(low)), abs=0.05)
@@ -223,8 +223,9 @@ def test_vmid_rise_is_the_highest_sense_level(tmp_path, order):
                    f"{time + 0.6:.3f}n {base}"]
     sources = [f"Vm vmid 0 pwl({' '.join(points)})", f"Vb bank 0 pwl(0 {VDD} {times[0] - 2:.3f}n {VDD} "
                f"{times[0]:.3f}n 0.8 {times[0] + 0.3:.3f}n 0.75)"]
-    figures = spice.run(tmp_path / "run", "load", "* vmid_load measures\n" + "\n".join(sources) + "\n"
-                        + measures(text).replace(".ic v(bank)={vdd}", "") + "\n.end\n")
+    deck = (f"* vmid_load measures\n{spice.SEED_LINE}\n" + "\n".join(sources) + "\n"
+            + measures(text).replace(".ic v(bank)={vdd}", "") + "\n.end\n")
+    figures = spice.run(tmp_path / "run", "load", deck)
     assert figures["rise_mv"] == pytest.approx(18, abs=0.05)
     assert figures["first_mv"] == pytest.approx(1000 * order[0], abs=0.05)
 

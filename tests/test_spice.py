@@ -11,6 +11,7 @@ from alrit.config import KITS
 
 NMOS = """* nmos  drain current of one sg13_lv_nmos
 .lib cornerMOSlv.lib mos_tt
+.option seed=1
 Vd d 0 1.2
 Vg g 0 1.2
 XM1 d g 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
@@ -64,6 +65,65 @@ def test_unset_pdk_root_is_named(tmp_path, monkeypatch):
 
 
 # ----------------------------------------------------------------------
+# One die per run
+# ----------------------------------------------------------------------
+
+DIE = """* die  one mismatch draw of a small sg13_lv_nmos across alterparam and reset
+.lib cornerMOSlv.lib @LIBRARY@
+@SEED@
+.param gate=0.6
+Vd d 0 1.2
+Vg g 0 {gate}
+XM1 d g 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+.control
+op
+let first = -i(Vd)
+print first
+alterparam gate=0.7
+reset
+op
+let raised = -i(Vd)
+print raised
+alterparam gate=0.6
+reset
+op
+let again = -i(Vd)
+print again
+.endc
+.end
+"""
+
+
+def _die(seed, library="mos_tt_mismatch"):
+    return DIE.replace("@LIBRARY@", library).replace("@SEED@", seed)
+
+
+@pytest.mark.slow
+def test_mismatch_draw_survives_alterparam_and_reset(tmp_path):
+    drawn = spice.run(tmp_path / "seven", "die", _die(".option seed=7"))
+    other = spice.run(tmp_path / "eight", "die", _die(".option seed=8"))
+    nominal = spice.run(tmp_path / "nominal", "die", _die(".option seed=7", "mos_tt"))
+
+    # The same die after two resets, and a die of its own that is not the nominal device
+    assert drawn["again"] == pytest.approx(drawn["first"], rel=1e-9)
+    assert drawn["raised"] > 1.5 * drawn["first"]
+    assert abs(drawn["first"] / nominal["first"] - 1) > 1e-3
+    assert abs(drawn["first"] / other["first"] - 1) > 1e-3
+
+
+@pytest.mark.parametrize("line", ["", "* .option seed=7", ".option seed=random", ".option rshunt=1e12"])
+def test_deck_without_a_fixed_seed_fails(tmp_path, line):
+    with pytest.raises(spice.SpiceError, match=r"no '\.option seed'") as caught:
+        spice.run(tmp_path, "die", _die(line))
+    assert str(tmp_path / "die.sp") in str(caught.value)
+
+
+def test_seed_among_other_options_is_taken():
+    assert spice.SEEDED.search(_die(".options klu pivrel=0.1 seed=12"))
+    assert spice.SEEDED.search(_die(spice.SEED_LINE))
+
+
+# ----------------------------------------------------------------------
 # Failed runs
 # ----------------------------------------------------------------------
 
@@ -85,6 +145,7 @@ def test_failed_measurement_raises(tmp_path):
 # ----------------------------------------------------------------------
 
 FIGURES = """* figures  two measures and a garbled line
+.option seed=1
 Va a 0 0.3
 Vb b 0 0.7
 .control
@@ -104,6 +165,7 @@ def test_figures_are_read_by_name(tmp_path):
 
 
 PLOTS = """* plots  a vector of the constant plot printed beside one of a transient
+.option seed=1
 Va a 0 0.3
 .control
 let kept = 2
