@@ -193,8 +193,8 @@ def crossing(args):
             raise config.ConfigError(f"{name} at {args.vdd:g} V: {error}") from None
         title, _, rest = deck.partition("\n")
 
-        # The extracted array names a cell's inner nets with the instance joined by an underscore
-        rest = re.sub(r"\b(x[a-z]+)\.x(\d+)_(\d+)\.(qb|q)\b", r"\1.x\2_\3_\4", rest)
+        # An extracted block names a subcell's inner nets with the instance joined by an underscore
+        rest = re.sub(r"\b(x[a-z]+)\.(x\w+)\.(\w+)\b", r"\1.\2_\3", rest)
         includes = []
         for cell in cells:
             path = args.netlists / f"{cell}.spice"
@@ -212,6 +212,42 @@ def crossing(args):
     if failed:
         raise config.ConfigError(f"{', '.join(failed)} failed at {args.process}, {args.temp:g} C, res {args.res}, "
                                  f"{args.vdd:g} V")
+
+
+def solvers(args):
+    """Each bench at one corner on KLU and on the default solver, from the folders of a signoff run."""
+    from . import solvers as comparison
+
+    corners = {"*": args.corner}
+    for item in args.at:
+        bench, sign, corner = item.partition("=")
+        if not sign or not bench or not corner:
+            raise config.ConfigError(f"--at {item}: expected BENCH=CORNER")
+        corners[bench] = corner
+    try:
+        if args.reference:
+            if len(args.benches) != 1:
+                raise config.ConfigError("--reference compares one bench at a time")
+            comparison.steps(args.config, args.spec, args.runs, args.benches[0], args.reference,
+                             args.corners.split(","), args.out, args.table, args.jobs)
+        else:
+            comparison.run(args.config, args.spec, args.runs, corners, args.out, args.table, args.benches, args.jobs)
+    except comparison.SolverError as error:
+        raise config.ConfigError(str(error)) from None
+
+
+def runtimes(args):
+    """Seconds that each bench of a signoff run took, summed over its runs, largest first."""
+    from . import solvers as comparison
+
+    try:
+        found = comparison.bench_seconds(args.runs / "spec")
+    except comparison.SolverError as error:
+        raise config.ConfigError(str(error)) from None
+    for name, (count, seconds) in found.items():
+        print(f"{name:<11} {count:3d} runs {seconds:8.1f} s")
+    print(f"{'total':<11} {sum(count for count, _ in found.values()):3d} runs "
+          f"{sum(seconds for _, seconds in found.values()):8.1f} s")
 
 
 def _shown(path):
@@ -250,6 +286,27 @@ def main(argv=None):
     cross.add_argument("--netlists", type=Path, default=ROOT / "build/signoff/tcim_cell/netlists")
     cross.add_argument("--out", type=Path, default=ROOT / "build/crossing")
     cross.set_defaults(run=crossing)
+    solver = commands.add_parser("solvers", help="bench figures on KLU against the default solver, or "
+                                                 "against a reference transient")
+    solver.add_argument("benches", nargs="*", help="benches to compare; all of the configuration by default")
+    solver.add_argument("--config", default="signoff/tcim_cell.toml")
+    solver.add_argument("--corner", default="ss_cold")
+    solver.add_argument("--at", action="append", default=[], metavar="BENCH=CORNER",
+                        help="another corner for one bench")
+    solver.add_argument("--reference", metavar="TRAN",
+                        help="arguments of a reference transient, run against the committed one on KLU")
+    solver.add_argument("--corners", default="tt,ss_cold,ff_hot,sf_cold,fs_hot",
+                        help="corners of the reference comparison")
+    solver.add_argument("--jobs", type=int, default=1, help="runs at a time, one thread each")
+    solver.add_argument("--spec", type=Path, default=ROOT / "specs/tcim.toml")
+    solver.add_argument("--runs", type=Path, default=ROOT / "build/signoff/tcim_cell",
+                        help="folder of the signoff run whose decks are run again")
+    solver.add_argument("--out", type=Path, default=ROOT / "build/solvers")
+    solver.add_argument("--table", type=Path, default=ROOT / "build/solvers/solvers.csv")
+    solver.set_defaults(run=solvers)
+    cost = commands.add_parser("runtimes", help="seconds of each bench in a signoff run, largest first")
+    cost.add_argument("--runs", type=Path, default=ROOT / "build/signoff/tcim_cell")
+    cost.set_defaults(run=runtimes)
     args = parser.parse_args(argv)
     try:
         args.run(args)

@@ -73,7 +73,7 @@ def sae(spec, out):
         "benches/sae.sp.j2", out, vdd=vdd, vmid=vmid, vh=read["vh_v"], vl=read["vl_v"],
         margin=read["sense_margin_mv"] / 1000, blocks=blocks, columns=(9, 17), rows=rows, row=row,
         pulse_ns=SAE_PULSE_NS, waves={name: str(wave) for name, wave in waves.items()},
-        step_ps=10, max_step_ps=50, stop_ns=round(1.0 + 8 * SAE_PERIOD_NS, 4),
+        step_ps=10, max_step_ps=10, stop_ns=round(1.0 + 8 * SAE_PERIOD_NS, 4),
         step=nested("min", steps), cover=nested("min", covers))
 
 
@@ -383,7 +383,7 @@ def cycle(spec, out):
         sae_ff=_sae_load(spec, CYCLE_COLUMNS - 1), rbl_ff=round(other_rbl, 2), load_ff=5,
         precharge_w_um=column["precharge_w_um"], wwl_ff=round(CYCLE_COLUMNS * row["wwl_cell_ff"], 2),
         rwl_ff=round(CYCLE_COLUMNS * row["rwl_cell_ff"], 2), sel_ff=row["sel_ff"],
-        waves={name: str(wave) for name, wave in waves.items()}, start=-1, settled_v=SETTLED_V, step_ps=10, max_step_ps=50,
+        waves={name: str(wave) for name, wave in waves.items()}, start=-1, settled_v=SETTLED_V, step_ps=10, max_step_ps=10,
         stop_ns=round(CYCLE_START_NS + len(cycles) * CYCLE_PERIOD_NS - 0.2, 4), spacings=spacings,
         least=nested("min", [f"{spacing.name}_ps" for spacing in spacings]), errors=" + ".join(errors),
         readies=readies)

@@ -62,6 +62,7 @@ KICK_START_NS = 1.0
 KICK_HELD_NS = 1.5
 KICK_OVERDRIVE_MV = 50
 KICK_STEP_PS = 10
+KICK_MAX_STEP_PS = 20
 
 
 @dataclass(frozen=True)
@@ -93,7 +94,7 @@ def kickback(spec, out):
 
     return netlist.render("benches/kickback.sp.j2", out, **_common(spec), loads=int(spec["row"]["columns"]),
                           overdrive_mv=KICK_OVERDRIVE_MV, sae=str(sae), rblh=str(rblh), rbll=str(rbll),
-                          pulses=pulses, moves=moves, step_ps=KICK_STEP_PS,
+                          pulses=pulses, moves=moves, step_ps=KICK_STEP_PS, max_step_ps=KICK_MAX_STEP_PS,
                           stop_ns=round(KICK_START_NS + 2 * KICK_PERIOD_NS, 4))
 
 

@@ -46,6 +46,10 @@ Vln ln 0 pwl(0 {vdd}
 + 16.1n {vdd} {16.1n+ramp} 0      19.0n 0      {19.0n+ramp} {vdd})
 
 .ic v(xp.q)={vdd} v(xp.qb)=0 v(xn.q)=0 v(xn.qb)={vdd}
+
+* KLU with a pivot threshold of 0.1. ngspice hands pivrel to KLU, and at
+* its default KLU stops on the milliohm resistors of extracted netlists.
+.option klu pivrel=0.1
 .tran 5p 21n
 
 * Levels before the first read, then the largest move of each node

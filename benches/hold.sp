@@ -21,6 +21,10 @@ Eq     fq  0 s 0 {vdd}
 Rqb    fqb xdut.qb 1e-3
 Rq     fq  xdut.q  1e12
 
+* KLU with a pivot threshold of 0.1. ngspice hands pivrel to KLU, and at
+* its default KLU stops on the milliohm resistors of extracted netlists.
+.option klu pivrel=0.1
+
 .control
 dc Vsweep 0 1 2m
 let forced_qb = v(xdut.qb)

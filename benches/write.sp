@@ -22,6 +22,10 @@ Bblb blb 0 v = vdd - (vdd + under) * max(v(s) - 2, 0)
 
 .nodeset v(xdut.q)={vdd} v(xdut.qb)=0
 
+* KLU with a pivot threshold of 0.1. ngspice hands pivrel to KLU, and at
+* its default KLU stops on the milliohm resistors of extracted netlists.
+.option klu pivrel=0.1
+
 .dc Vsweep 0 3 1m
 .meas dc flip_q  when v(xdut.q)=v(xdut.qb) cross=1
 .meas dc flip_qb when v(xdut.q)=v(xdut.qb) cross=2

@@ -25,7 +25,12 @@ comparator's energy per decision in the comparator bench against a C V
 squared count of its nodes, and
 `alrit crossing --process ss --temp -40 --res bcs --vdd 1.08 --benches ladder settle`
 runs the named benches at a corner that the configurations do not hold
-(the comparator and column benches by default).
+(the comparator and column benches by default). Two more read the run
+folders of the last sign-off run. `alrit solvers` runs each bench's deck of
+one corner again on KLU and on ngspice's default solver and compares every
+figure that they print, or with `--reference` compares the committed
+transient with another at every corner, and `alrit runtimes` sums the
+seconds of each bench's runs.
 
 ## 2. Design
 
@@ -89,8 +94,10 @@ The project needs the following tools on the machine.
 
 alrit sets `PDK` to the kit of the specification for its own ngspice runs,
 whatever `PDK` the shell holds, and starts each run from the kit's
-`.spiceinit` in a run folder of its own, with one thread. The sign-off
-benches get their models from `signoff`.
+`.spiceinit` in a run folder of its own, with one thread. It refuses a deck
+without `.option seed`, because the kit draws its mismatch again at every
+reset and alterparam, and only a fixed seed keeps one die through a run. The
+sign-off benches get their models and their seed from `signoff`.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending`.
@@ -224,6 +231,12 @@ the output resistance budgeted for the regulator (100 ohm) and its 6.5 pF.
 The rowcurrent bench holds each row on its own extracted tcim_vmid, and the
 column bench takes VH, VL and VMID from the extracted tcim_ladder and
 tcim_vmid.
+
+Every bench runs on KLU with `.option pivrel=0.1`. ngspice hands pivrel to
+KLU as its pivot threshold, and at the default KLU stops on the milliohm
+resistors of the extracted netlists. The report "Benches on KLU against the
+default solver" compares each bench with the default solver and gives the
+time steps.
 
 | Bench      | Circuit                                            | Figures                          |
 |------------|----------------------------------------------------|----------------------------------|
