@@ -574,8 +574,12 @@ others are from the tcim_cell run of ``signoff run`` on the committed layout.
      - With ``.option klu`` the column bench on the extracted tcim_column
        and array stopped with a time step too small at time zero, on the
        branch of a word-line source.
-     - The column bench runs with the default solver, in about 30 s.
-     - The column bench's own rows.
+     - ngspice hands pivrel to KLU as its pivot threshold, and the
+       extracted netlists hold resistors of a few milliohm. With
+       ``.option klu pivrel=0.1`` KLU runs the extracted column, and every
+       bench now runs on it.
+     - The column bench's own rows, and its comparison with the default
+       solver in the report "Benches on KLU against the default solver".
      - built
    * - K-7
      - The output latch completes a change through its weak side
@@ -684,10 +688,11 @@ in the table below.
      - Steps of up to 100 ps between events (134 s, levels within 1.3 mV of
        the 20 ps run), and KLU for the ladder and regulator benches, which
        gave the same figures as the default solver at tt (report "Thresholds
-       and mid rail on their extracted layouts", Section 7).
-       vmid_load stays on the default solver, because KLU took steps of a
-       few picoseconds there.
-     - CI timed on two cores.
+       and mid rail on their extracted layouts", Section 7). With the
+       pivot threshold of K-6 the column and vmid_load benches run on KLU
+       too.
+     - CI timed on two cores, and the report "Benches on KLU against the
+       default solver".
      - built
 
 9. Findings while building the row periphery and control
@@ -770,7 +775,112 @@ They are listed in the table below.
      - The tcim8x8 layout and its lvs (planned).
      - open, with the 8x8
 
-10. Blocks built
+10. Review of the plan changed by the first measurements
+========================================================
+
+The first CI with the whole leaf periphery, an 8x8 assembled from the
+extracted leaf cells and a mismatch run of the column changed the plan's
+sections on sensing, thresholds, the cycle, calibration, verification and
+the CI budget. One reviewer read the specification and the changed plan
+alone, worked the cases by hand and ran nothing. Five faults held, and the
+plan was changed as below. They are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 28 8 25 16 12
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - M-1
+     - The array bench did not fit its CI line
+     - The line counted 576 simulated ns at 3 s per ns, left out two
+       operating points per run (90 to 100 s each, 18 to 20 CPU minutes for
+       six runs), and took the confirmation as two cycles where it holds
+       eight reads. At the measured 4.5 to 4.8 s per ns the array bench
+       alone brings CI to 80 minutes or more.
+     - serious
+     - The array bench is counted from its sequence (26 cycles a corner, 20
+       a sample, 12 operating points). The budget is given at the measured
+       cost (about 124 minutes) and with every lever (about 62), and the
+       levers gain merged fingers on the capacitance-only netlist and
+       complete initial conditions in place of the operating point
+       (Section 11.4). The first macro issue measures the extracted 8x8
+       before any of its benches is written.
+     - The cost report of the tcim8x8 layout, and CI timed on two cores by
+       every change that adds CI work.
+     - open: the 8x8 is not built; the leaf benches' lever (KLU on every
+       bench) is taken, report "Benches on KLU against the default solver"
+   * - M-2
+     - A reset can draw a new die
+     - The kit draws its mismatch with agauss() at every expansion of the
+       netlist, and a reset expands it again. Without ``.option seed`` a
+       calibration search pieces its window together from several dies.
+       Two kit NMOS drew 12.096 uA before and after two resets with
+       ``.option seed=7``, and 13.499, 11.348 and 13.653 uA without it.
+     - serious, outside sign-off
+     - The sign-off header carries ``.option seed``, and every deck that
+       alrit runs itself must carry it too (Section 6). The runner
+       ``alrit.spice.run`` refuses a deck without a fixed seed, and the
+       decode bench writes the sign-off header into its own deck.
+     - tests/test_spice.py: one draw of a 0.3/0.13 um sg13_lv_nmos
+       survives an alterparam and two resets (6.3219 uA before and after,
+       15.341 uA between at the raised gate), differs from the nominal
+       device and from another seed, and a deck without the option, with
+       it commented out or with ``seed=random`` fails the runner.
+     - built
+   * - M-3
+     - A TSAE code was accepted by the access time alone
+     - At ss_cold CLK to RWL takes up to 2 ns, so a late code that still
+       meets the 5 ns access latches up to 7 ns after CLK, and the WWL of
+       a same-row write starts after the next edge of a 6 ns clock. The
+       sample runs, where the TSAE spread appears, held no write after the
+       calibration.
+     - serious
+     - A code is accepted only if the end of the SAE chain plus the write
+       and recovery time fits the datasheet cycle. The datasheet states the
+       minimum cycle at the latest code the routine can return, and every
+       sample run keeps one same-row read and write after the calibration
+       (Sections 6 and 10.1).
+     - The sample runs of the array bench, and the routine's tests with a
+       code just past the cycle.
+     - open: the calibration routine and the array bench are not built
+   * - M-4
+     - The energy budget was out of date
+     - The budget allowed 55 fJ for two comparators. The candidates take 58
+       to 167 fJ each before extraction and the first pair took 83 to
+       107 fJ after it, so the cheapest pair gives about 190 fJ per column,
+       and the 40 uA ladder adds 17 fJ at a 6 ns cycle and 29 fJ at
+       10.4 ns.
+     - moderate, stretch row
+     - The energy budget is rewritten from those figures (Section 11.3).
+       The stretch row is expected to be printed as missed with its best
+       figure, and energy is one of the figures by which the comparators
+       are chosen.
+     - The comparator bench's energy at every corner, and the 16x16 energy
+       bench.
+     - open: the comparator repair and the 16x16 are not built; the
+       stretch row ``cmp_energy`` prints 95 to 107 fJ against 22 fJ
+   * - M-5
+     - Bistables other than the cells start metastable
+     - Only the cell states were set by ``.ic``. The output latches and the
+       control's flops rest in the same condition that left the cells at
+       mid-rail, so a standby operating point can leave a latch near
+       mid-rail with both devices of its gates on, and after a restart a
+       flop resolving from mid-rail can launch an operation before the
+       first judged read.
+     - moderate
+     - Every bistable is started by ``.ic`` and carried through restarts,
+       and a bench fails when a latch node sits between 10% and 90% of VDD
+       when a figure is taken (Section 10.1).
+     - That check in the array, access, standby and static benches.
+     - open: those benches are not built
+
+11. Blocks built
 ================
 
 The bitcell (tcim_bitcell), the row encoder (tcim_rowenc) and the column
