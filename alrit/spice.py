@@ -72,6 +72,7 @@ def run(folder, name, text, kit=KITS[0]):
 
     # Failed runs and measurements
     output = done.stdout + done.stderr
+    deck.with_suffix(".log").write_text(output)
     if done.returncode or FAILURE.search(output):
         raise SpiceError(f"ngspice failed on {deck} (exit {done.returncode}):\n{output[-TAIL:]}")
 

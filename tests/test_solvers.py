@@ -115,7 +115,7 @@ def test_garbled_post_line_fails():
 def test_run_folder_without_its_deck_fails(tmp_path):
     with pytest.raises(solvers.SolverError, match="no such deck"):
         solvers.run_bench({"name": "truth", "deck": "benches/truth.sp"}, tmp_path, tmp_path / ".spiceinit",
-                          tmp_path / "copy", {}, True)
+                          tmp_path / "copy", {}, solvers.default_solver)
 
 
 # ----------------------------------------------------------------------

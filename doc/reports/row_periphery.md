@@ -18,6 +18,13 @@ no device, and the crossings with `alrit crossing` on the extracted
 netlists of an earlier run of that tree. `signoff run
 signoff/tcim_cell_full.toml --only drc,lvs,pex` passed for all 21 cells.
 
+The sae and cycle benches first ran with steps of up to 50 ps, which put
+their delays up to 0.3 ns late (report "Benches on KLU against the default
+solver", Section 4). Sections 3 to 6 give them again from 10 ps runs on KLU:
+`signoff run signoff/tcim_cell.toml --only spec` at commit 7d5f26a, the
+cycle bench at tt, sf_cold and fs_hot with `signoff sim` on that tree, and
+the crossings with `alrit crossing` on the netlists of that run.
+
 The sizes of the cells are given in the table below.
 
 | Cell           | Width (um) | Height (um) | Gates |
@@ -69,20 +76,22 @@ crossing to SAE's, are listed in the table below.
 
 | Corner  | Code 0 (ps) | Code 4 (ps) | Code 7 (ps) | Least step (ps) | Development (ps) | Cover (ps) |
 |---------|-------------|-------------|-------------|-----------------|------------------|------------|
-| tt      | 368.8       | 1543.1      | 2374.1      | 238.6           | 629.6            | 260.8      |
-| ss_cold | 446.6       | 1835.3      | 2834.9      | 273.1           | 1272.1           | 825.5      |
-| ff_hot  | 303.1       | 1300.5      | 2012.3      | 202.2           | 402.5            | 99.4       |
-| sf_cold | 348.9       | 1507.2      | 2328.9      | 236.7           | 967.2            | 618.3      |
-| fs_hot  | 393.7       | 1590.2      | 2469.1      | 241.4           | 441.4            | 47.7       |
+| tt      | 369.6       | 1419.6      | 2183.9      | 209.9           | 632.0            | 262.4      |
+| ss_cold | 443.9       | 1720.1      | 2649.2      | 255.1           | 1275.3           | 831.4      |
+| ff_hot  | 303.3       | 1178.6      | 1812.3      | 177.5           | 401.4            | 98.1       |
+| sf_cold | 349.0       | 1380.4      | 2126.2      | 209.0           | 960.1            | 611.1      |
+| fs_hot  | 392.2       | 1485.2      | 2282.9      | 218.3           | 442.3            | 50.1       |
 
 The least step and the cover are over both sense enables, and the cover is
 the least of the development less code 0 and code 7 less the development.
-tcim_sae8 is 40 to 70 ps faster at every code, because its replica row and
-SAE line are shorter. The development of the 0 sets the range at the cold
-corners and that of the -1 at the hot ones. The smallest code that holds
-the development is 3 at ss_cold (1562 ps), 2 at sf_cold, and 1 at tt,
-ff_hot and fs_hot. fs_hot keeps the least room between code 0 and the
-development (48 ps).
+tcim_sae8 is 43 to 96 ps faster at every code, because its replica row and
+SAE line are shorter. The development of the 0 sets the range at every
+corner but ff_hot, where that of the -1 does. The smallest code that holds
+the development is 3 at ss_cold (1465 ps) and sf_cold, and 1 at tt, ff_hot
+and fs_hot. fs_hot keeps the least room between code 0 and the development
+(50 ps). The bench starts BL and BLB at the rails and the column's output
+latches in a set state, so that the operating point does not leave them
+where each solver resolves them its own way.
 
 ## 4. Cycle
 
@@ -96,21 +105,21 @@ CLK, are given in the table below.
 
 | Phase                          | ss_cold (ns) | ff_hot (ns) |
 |--------------------------------|--------------|-------------|
-| precharge off (PCH_B rises)    | 1.23         | 0.84        |
-| LN settled within 10 mV        | 2.53         | 1.73        |
-| RWL rises                      | 3.64         | 3.11        |
-| SAE rises                      | 5.43         | 4.40        |
-| QH latched                     | 6.32         | 5.05        |
-| WWL rises                      | 8.06         | 6.59        |
-| WWL falls                      | 8.91         | 7.40        |
-| RWL falls                      | 9.70         | 7.96        |
-| precharge on (PCH_B falls)     | 10.00        | 8.17        |
-| control ready for the next CLK | 10.39        | 8.44        |
+| precharge off (PCH_B rises)    | 1.18         | 0.79        |
+| LN settled within 10 mV        | 2.50         | 1.68        |
+| RWL rises                      | 3.55         | 3.03        |
+| SAE rises                      | 5.22         | 4.18        |
+| QH latched                     | 6.12         | 4.83        |
+| WWL rises                      | 7.80         | 6.31        |
+| WWL falls                      | 8.63         | 7.10        |
+| RWL falls                      | 9.41         | 7.64        |
+| precharge on (PCH_B falls)     | 9.68         | 7.82        |
+| control ready for the next CLK | 10.09        | 8.09        |
 
-The least spacing between two phases that must not overlap was 291 ps at
-ss_cold and 204 ps at ff_hot, both between RWL falling and the precharge
-returning. WWL rose 1.74 ns after the latch at ss_cold and 1.53 ns at
-ff_hot, and RWL after the lines had settled by at least 0.71 ns.
+The least spacing between two phases that must not overlap was 263 ps at
+ss_cold and 173 ps at ff_hot, both between RWL falling and the precharge
+returning. WWL rose 1.68 ns after the latch at ss_cold and 1.48 ns at
+ff_hot, and RWL after the lines had settled by at least 0.65 ns.
 
 ## 5. Minimum cycles
 
@@ -121,21 +130,22 @@ below, at TSAE code 4.
 
 | Corner  | Write only (ns) | Read (ns) | Read and write (ns) |
 |---------|-----------------|-----------|---------------------|
-| tt      | 3.50            | 8.10      | 9.22                |
-| ss_cold | 4.01            | 9.14      | 10.39               |
-| ff_hot  | 3.15            | 7.36      | 8.44                |
-| sf_cold | 3.33            | 7.67      | 8.75                |
-| fs_hot  | 3.78            | 8.80      | 10.06               |
+| tt      | 3.40            | 7.77      | 8.89                |
+| ss_cold | 3.92            | 8.85      | 10.09               |
+| ff_hot  | 3.02            | 7.03      | 8.09                |
+| sf_cold | 3.21            | 7.32      | 8.40                |
+| fs_hot  | 3.68            | 8.49      | 9.72                |
 
-The bench was run once more at ss_cold with an 11 ns clock, just over the
-read-and-write ready time, and gave no error, a least spacing of 286 ps and
-the same ready times, and at ff_hot with a 9 ns clock, which gave no error
-and a least spacing of 200 ps. With the smallest code that holds the development and one code of guard,
-a die runs code 4 at ss_cold and a smaller code at the other corners, which
-shortens the read by the difference of the SAE delays, for example 0.5 ns
-at tt with code 2 on tcim_sae8. The read-and-write cycle is three times the
-plan's 3 ns at tt and twice its 5 ns at ss_cold. RWL waits 2.4 ns at ss_cold for the
-encoder's slow ramps, the latch wait covers the comparators' decision of
+Against 5 ps steps these ready times are within 9 ps at ss_cold and 14 ps at
+ff_hot. The runs with 50 ps steps had put them up to 0.3 ns later, and an
+11 ns clock at ss_cold and a 9 ns clock at ff_hot, which those runs passed
+without error, were not run again. With the smallest code that holds the
+development and one code of guard, a die runs code 4 at ss_cold and
+sf_cold and a smaller code at the other corners, which shortens the read by
+the difference of the SAE delays, for example 0.46 ns at tt with code 2 on
+tcim_sae8. The read-and-write cycle is three times the plan's 3 ns at tt
+and twice its 5 ns at ss_cold. RWL rises 2.4 ns after the precharge turns
+off at ss_cold, waiting for the encoder's slow ramps, the latch wait covers the comparators' decision of
 1.22 ns at 10 mV of overdrive, and both delay chains are sized for ss_cold
 and are nearly as long at the fast corners (P-4 of the design review).
 
@@ -148,17 +158,17 @@ enter. The figures are in the table below.
 
 | Crossing          | Least step (ps) | Cover (ps) | Development (ps) | Cycle errors | Read and write ready (ns) |
 |-------------------|-----------------|------------|------------------|--------------|---------------------------|
-| ss, -40 C, 1.08 V | 360.3           | 924.8      | 2621             | 1 at 12 ns   | 13.2                      |
-| ff, 125 C, 1.08 V | 234.1           | 151.7      | 517.4            | 0            | 9.86                      |
+| ss, -40 C, 1.08 V | 348.2           | 853.0      | 2606             | lost at 12 ns | 13.28 (16 ns clock)      |
+| ff, 125 C, 1.08 V | 213.4           | 158.2      | 521.6            | 0            | 9.52                      |
 
 The decode bench was run at ss_cold and ff_hot with the supply at 1.08 V
 (`signoff sim ... decode --at vdd=1.08`). No row was wrong, and the slowest
 far-end edge was 141.9 ps (WWL of the 17-cell row at ss_cold), with a WWL
 delay of 548.6 ps there.
 
-At ss, -40 C and 1.08 V the read-and-write cycle needs 13.2 ns, so the
-bench's 12 ns clock lost the edge of the next cycle and its read did not
-take place. The reads that ran decoded right. Run again with a 16 ns clock,
-the bench gave no error, a least spacing of 366 ps and ready times of
-5.23 ns, 11.84 ns and 13.50 ns, so the datasheet's cycle at 1.08 V is taken
-from that run rather than from the 1.2 V corners.
+At ss, -40 C and 1.08 V the read-and-write cycle needs more than 12 ns, so
+the bench's 12 ns clock lost the edge of the next cycle, its read did not
+take place and the measures of that cycle failed. Run again with a 16 ns
+clock, the bench gave no error, a least spacing of 357.5 ps and ready times
+of 5.18 ns, 11.64 ns and 13.28 ns, so the datasheet's cycle at 1.08 V is
+taken from that run rather than from the 1.2 V corners.
