@@ -9,7 +9,7 @@ SPEC    ?= specs/tcim.toml
 SIZES   ?= sizes/tcim.toml
 CONFIGS := signoff/tcim_cell.toml
 
-.PHONY: all venv cells test signoff signoff-full clean
+.PHONY: all venv cells test signoff signoff-full latch-rows clean
 
 all: cells
 
@@ -53,6 +53,13 @@ signoff: cells
 
 signoff-full: cells
 	signoff run signoff/tcim_cell_full.toml
+
+# The release form's latch rows alone: the column bench at ss_cold over its samples
+latch-rows: cells
+	@mkdir -p build/latch
+	$(BIN)/python -m alrit.rows signoff/tcim_cell_full.toml column_latch_ss_mc column_decode_ss_mc \
+		> build/latch/latch_rows.toml
+	signoff run build/latch/latch_rows.toml
 
 clean:
 	rm -rf build

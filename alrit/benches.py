@@ -248,6 +248,7 @@ def rowcurrent(spec, out):
 # ----------------------------------------------------------------------
 
 CMP_PERIOD_NS = 2.0   # SAE high for half of it
+DECISION_PERIOD_NS = 3.0  # SAE held 1.5 ns, as in the column bench, for decisions slower than 1 ns
 CMP_START_NS = 0.5    # first SAE edge
 SPAN_MV = 60          # offset ramp from this far below the threshold to as far above
 STEP_MV = 1.5         # RBL step per decision on the ramp
@@ -260,6 +261,7 @@ CMP_STEP_PS = 10
 @dataclass(frozen=True)
 class Decision:
     name: str
+    side: str
     node: str
     sense: str
     after_ns: float
@@ -273,14 +275,15 @@ class Kick:
     stop_ns: float
 
 
-def _clock(spec, cycles):
-    """SAE for cycles decisions, and the time of the first one's edge half way up."""
+def _clock(spec, cycles, period=CMP_PERIOD_NS):
+    """SAE for cycles decisions, high for half of each period, and the time of the first one's edge half
+    way up."""
     vdd = spec["supply"]["vdd_v"]
     edge = spec["read"]["edge_ps"] / 1000
     sae = Wave(edge)
     for cycle in range(cycles):
-        start = CMP_START_NS + cycle * CMP_PERIOD_NS
-        sae.to(start, vdd).to(start + CMP_PERIOD_NS / 2, 0)
+        start = CMP_START_NS + cycle * period
+        sae.to(start, vdd).to(start + period / 2, 0)
     return sae, CMP_START_NS + edge / 2
 
 
@@ -315,27 +318,28 @@ SEARCH_HELD_NS = 1.5  # SAE high in a search decision, long enough near metastab
 def comparator(spec, out):
     read = spec["read"]
     edge = read["edge_ps"] / 1000
-    half = CMP_PERIOD_NS / 2
+    period = DECISION_PERIOD_NS
+    half = period / 2
 
     # RBL one decision well below the trip point, then the overdrive steps
-    sae, first = _clock(spec, DECISIONS + 1)
+    sae, first = _clock(spec, DECISIONS + 1, period)
     waves = {}
     for node, trip in (("rblh", "vh+trip_high"), ("rbll", "vl+trip_low")):
         points = [(0.0, f"{{{trip}-drive*{SPAN_MV / 1000}}}")]
         for index in range(DECISIONS):
-            change = first + (1 + index) * CMP_PERIOD_NS - CMP_PERIOD_NS / 4
+            change = first + (1 + index) * period - period / 4
             sign = "-" if index % 2 else "+"
             points += [(change, points[-1][1]), (change + edge, f"{{{trip}{sign}drive*od}}")]
         waves[node] = " ".join(f"{time:.4f}n {level}" for time, level in points)
 
     decisions, kicks = [], []
     for index in range(DECISIONS):
-        start = round(first + (1 + index) * CMP_PERIOD_NS, 4)
+        start = round(first + (1 + index) * period, 4)
         sense = "fall" if index % 2 else "rise"
         for side, node, source in (("high", "qh", "Vth"), ("low", "ql", "Vtl")):
-            decisions.append(Decision(f"d_{side}_{index}", node, sense, round(start - 0.1, 4)))
+            decisions.append(Decision(f"d_{side}_{index}", side, node, sense, round(start - 0.1, 4)))
             kicks.append(Kick(f"k_{side}_{index}", source, round(start - edge / 2, 4), round(start + half - edge / 2, 4)))
-    energy_from = round(first + CMP_PERIOD_NS - CMP_PERIOD_NS / 4, 4)
+    energy_from = round(first + period - period / 4, 4)
 
     # The search reads its one decision near the end of the first SAE pulse, which the decision
     # run keeps at half a period; so the search gets its own, longer pulse.
@@ -346,8 +350,8 @@ def comparator(spec, out):
         wave=dict(waves, sae=str(sae), sae_search=str(search)),
         load_ff=LOAD_FF, step_ps=CMP_STEP_PS, search_ns=round(CMP_START_NS + SEARCH_HELD_NS + 0.2, 4),
         read_ns=round(CMP_START_NS + SEARCH_HELD_NS - 0.05, 4),
-        stop_ns=round(CMP_START_NS + (DECISIONS + 1) * CMP_PERIOD_NS, 4), decision_list=decisions, kicks=kicks,
-        energy_from_ns=energy_from, energy_to_ns=round(energy_from + DECISIONS * CMP_PERIOD_NS, 4))
+        stop_ns=round(CMP_START_NS + (DECISIONS + 1) * period, 4), decision_list=decisions, kicks=kicks,
+        energy_from_ns=energy_from, energy_to_ns=round(energy_from + DECISIONS * period, 4))
 
 
 # ----------------------------------------------------------------------
@@ -433,5 +437,6 @@ def column(spec, out):
         load_ff=LOAD_FF, waves={name: str(wave) for name, wave in waves.items()},
         start=start, step_ps=COLUMN_STEP_PS, max_step_ps=COLUMN_MAX_STEP_PS, stop_ns=round((2 + len(order)) * COLUMN_PERIOD_NS, 4),
         written_ns=round(written, 4), reads=reads, errors=" + ".join(f"e_{read.name}" for read in reads),
-        margin=nested("min", [f"m_{read.name}" for read in reads]))
+        margin=nested("min", [f"m_{read.name}" for read in reads]),
+        rail=nested("max", [f"r_{read.name}" for read in reads]))
 

@@ -153,10 +153,12 @@ def energy(args):
 
 CROSSING_RUNS = {
     "comparator": (benches.comparator, ("tcim_cmp_high", "tcim_cmp_low"),
-                   ("decision_ps", "kickback_fc", "energy_high_fj", "energy_low_fj")),
+                   ("decision_high_ps", "decision_low_ps", "kickback_fc", "energy_high_fj", "energy_low_fj")),
+    "offset":     (benches.offset, ("tcim_cmp_high", "tcim_cmp_low"), ("offset_high_mv", "offset_low_mv")),
     "column":     (benches.column, ("tcim_bitcell_16x1", "tcim_column", "tcim_precharge", "tcim_cmp_high",
                                     "tcim_cmp_low", "tcim_write_driver", "tcim_ladder", "tcim_vmid"),
-                   ("write_errors", "errors", "margin_mv", "p_m1", "p_m0", "p_p1", "n_m1", "n_m0", "n_p1")),
+                   ("write_errors", "errors", "margin_mv", "latch_pct", "p_m1", "p_m0", "p_p1", "n_m1", "n_m0",
+                    "n_p1")),
     "ladder":     (refbenches.ladder, ("tcim_ladder",), ("error_mv", "step_mv", "current_ua", "vref_error_mv")),
     "settle":     (refbenches.settle, ("tcim_ladder",), ("settle_ns", "h_up_ns", "h_down_ns", "l_up_ns",
                                                           "l_down_ns", "tail_mv")),
@@ -250,6 +252,24 @@ def runtimes(args):
           f"{sum(seconds for _, seconds in found.values()):8.1f} s")
 
 
+def comparators(args):
+    """The comparator designs on the comparator and offset benches at every corner and over samples."""
+    from . import comparators as candidates
+
+    try:
+        rows = candidates.study(ROOT, args.out, args.samples, args.jobs)
+        candidates.write_csv(rows, args.out / "comparators.csv")
+        text = candidates.tables(rows)
+    except candidates.StudyError as error:
+        raise config.ConfigError(str(error)) from None
+    failed = sorted({(row[0], row[1], row[2], row[3], row[6]) for row in rows if row[6]})
+    for design, bench, corner, seed, reason in failed:
+        print(f"failed: {design} {bench} at {corner} seed {seed}: {reason}")
+    args.table.parent.mkdir(parents=True, exist_ok=True)
+    args.table.write_text(text)
+    print(text, end="")
+
+
 def _shown(path):
     path = Path(path).resolve()
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
@@ -304,6 +324,12 @@ def main(argv=None):
     solver.add_argument("--out", type=Path, default=ROOT / "build/solvers")
     solver.add_argument("--table", type=Path, default=ROOT / "build/solvers/solvers.csv")
     solver.set_defaults(run=solvers)
+    study = commands.add_parser("comparators", help="comparator designs on the comparator and offset benches")
+    study.add_argument("--samples", type=int, default=16, help="mismatch samples at tt, seeds 1 to N")
+    study.add_argument("--jobs", type=int, default=1, help="runs at a time, one thread each")
+    study.add_argument("--out", type=Path, default=ROOT / "build/comparators")
+    study.add_argument("--table", type=Path, default=ROOT / "build/comparators/comparators.md")
+    study.set_defaults(run=comparators)
     cost = commands.add_parser("runtimes", help="seconds of each bench in a signoff run, largest first")
     cost.add_argument("--runs", type=Path, default=ROOT / "build/signoff/tcim_cell")
     cost.set_defaults(run=runtimes)

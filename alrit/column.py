@@ -11,10 +11,8 @@ from .rowenc import Device
 # Sizes of each cell: table of the sizes file and its devices
 SIZES = {
     "precharge":    ("pull_up",),
-    "cmp_high":     ("tail", "input", "latch_n", "latch_p", "reset", "inverter_n", "inverter_p",
-                     "set_n", "hold_n", "hold_p"),
-    "cmp_low":      ("clock_n", "clock_p", "tail", "input", "latch_n", "latch_p", "reset", "inverter_n",
-                     "inverter_p", "set_p", "hold_n", "hold_p"),
+    "cmp_high":     ("tail", "input", "latch_n", "latch_p", "reset", "nand_n", "nand_p"),
+    "cmp_low":      ("clock_n", "clock_p", "tail", "input", "latch_n", "latch_p", "reset", "nor_n", "nor_p"),
     "write_driver": ("logic_n", "logic_p", "drive_n", "drive_p"),
 }
 
@@ -40,16 +38,22 @@ def _tristate(name, output, data, enable, enable_b):
             Device(f"{name}ND", "nmos", f"{name}Z", data, "VSS", "drive_n"))
 
 
-def _output_latch(output, output_b, set_kind, set_output, set_output_b):
-    """Cross-coupled inverters, each side set by one device from the comparator's inverters: an
-    NMOS pulls its side low on a rising input, a PMOS pulls it high on a falling one. The set
-    devices see the comparator only through an inverter, so the state that the latch holds does
-    not load one side of the comparator more than the other."""
-    rail, size = ("VSS", "set_n") if set_kind == "nmos" else ("VDD", "set_p")
-    return (Device("LA", set_kind, output, set_output, rail, size),
-            Device("LB", set_kind, output_b, set_output_b, rail, size),
-            *_inverter("HA", output, output_b, "hold_p", "hold_n"),
-            *_inverter("HB", output_b, output, "hold_p", "hold_n"))
+def _latch_pair(gate, output, output_b, first, second):
+    """NAND pair (output = not (first and output_b)) or NOR pair (output = not (first or output_b)),
+    and the same for output_b from second. A change of first or second drives its side through one
+    device of the parallel pair and the other side through the stack, so no device holds against
+    another. The comparator's nodes drive the device of the stack next to the rail, whose gate load
+    does not change with the state that the pair holds."""
+    parallel, series = ("pmos", "nmos") if gate == "nand" else ("nmos", "pmos")
+    rails = {"pmos": "VDD", "nmos": "VSS"}
+    devices = []
+    for side, out, other, drive in (("NA", output, output_b, first), ("NB", output_b, output, second)):
+        devices += [Device(f"{side}{parallel[0].upper()}", parallel, out, drive, rails[parallel],
+                           f"{gate}_{parallel[0]}"),
+                    Device(f"{side}Q", parallel, out, other, rails[parallel], f"{gate}_{parallel[0]}"),
+                    Device(f"{side}F", series, out, other, f"{side}S", f"{gate}_{series[0]}"),
+                    Device(f"{side}D", series, f"{side}S", drive, rails[series], f"{gate}_{series[0]}")]
+    return tuple(devices)
 
 
 PRECHARGE = Cell("tcim_precharge", "precharge", ("RBL", "PCH_B", "VDD", "VSS"), (
@@ -70,20 +74,22 @@ def _strongarm(kind, clock, threshold):
             Device("M5", other, "D1", "D2", load, loads),
             Device("M6", other, "D2", "D1", load, loads),
             *(Device(f"R{index}", other, node, clock, load, "reset")
-              for index, node in enumerate(("D1", "D2", "X1", "X2"), 1)),
-            *_inverter("IA", "S1", "D1", "inverter_p", "inverter_n"),
-            *_inverter("IB", "S2", "D2", "inverter_p", "inverter_n"))
+              for index, node in enumerate(("D1", "D2", "X1", "X2"), 1)))
 
 
+# VH: SAE fires the NMOS StrongARM, and D1 or D2 falling sets the NAND pair
 CMP_HIGH = Cell("tcim_cmp_high", "cmp_high", ("SAE", "RBL", "VH", "QH", "VDD", "VSS"), (
     *_strongarm("nmos", "SAE", "VH"),
-    *_output_latch("QH", "QHB", "nmos", "S2", "S1"),
+    *_latch_pair("nand", "QH", "QHB", "D1", "D2"),
 ))
 
+# VL: SAEB fires the PMOS StrongARM, and D1 or D2 rising sets the NOR pair. SAEB comes from an
+# inverter on each side, so that its wiring runs alike past both halves.
 CMP_LOW = Cell("tcim_cmp_low", "cmp_low", ("SAE", "RBL", "VL", "QL", "VDD", "VSS"), (
-    *_inverter("IC", "SAEB", "SAE", "clock_p", "clock_n"),
+    *_inverter("IA", "SAEB", "SAE", "clock_p", "clock_n"),
+    *_inverter("IB", "SAEB", "SAE", "clock_p", "clock_n"),
     *_strongarm("pmos", "SAEB", "VL"),
-    *_output_latch("QL", "QLB", "pmos", "S2", "S1"),
+    *_latch_pair("nor", "QL", "QLB", "D1", "D2"),
 ))
 
 # BL follows DIN and BLB its complement while WE is high; both float otherwise

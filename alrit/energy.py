@@ -127,8 +127,10 @@ def compare(extracted, bench, folder, header, vdd=1.2):
 
     folder = Path(folder)
     results = {}
-    nodes = {"tcim_cmp_high": ("t", "x1", "x2", "d1", "d2", "s1", "s2", "QH", "qhb"),
-             "tcim_cmp_low": ("saeb", "t", "x1", "x2", "d1", "d2", "s1", "s2", "QL", "qlb")}
+    # The nodes inside the latch's stacks are left out: an on device joins each to its output, so its
+    # admittance would count the output's capacitance again
+    nodes = {"tcim_cmp_high": ("t", "x1", "x2", "d1", "d2", "QH", "qhb"),
+             "tcim_cmp_low": ("saeb", "t", "x1", "x2", "d1", "d2", "QL", "qlb")}
     bias = {"tcim_cmp_high": {"SAE": 0.0, "RBL": 1.0, "VH": 1.0, "VDD": vdd, "VSS": 0.0},
             "tcim_cmp_low": {"SAE": 0.0, "RBL": 0.2, "VL": 0.2, "VDD": vdd, "VSS": 0.0}}
     texts = {}

@@ -514,6 +514,10 @@ others are from the tcim_cell run of ``signoff run`` on the committed layout.
      - The output nodes drive only an inverter each, and one device behind
        each inverter sets a latch of weak cross-coupled inverters. The rising
        ramp then trips within its 1 mV step of the threshold (schematic).
+       The comparator repair replaced that latch (K-7): each output node
+       now drives the device of a NAND or NOR stack next to the rail, whose
+       gate load does not change with the state, and the ramp finds 0.75 to
+       2.25 mV on the schematic.
      - ``cmp_offset`` at every corner, and the mean of the mismatch rows.
      - built
    * - K-2
@@ -540,9 +544,11 @@ others are from the tcim_cell run of ``signoff run`` on the committed layout.
        and the cross-coupled nets crossing in a window on the axis.
      - ``cmp_offset`` on the extracted cells, and the coupling of each pair
        node compared with its partner's.
-     - partly built: the VH comparator's systematic offset is 2.25 to
-       6.75 mV, the VL comparator's -18.75 to -27.75 mV against 12 mV, on
-       the pending list
+     - built: with the NAND and NOR latches and SAEB driven from both
+       sides of tcim_cmp_low, the systematic offset after extraction is
+       -3.75 to -6.75 mV for the VH comparator and -3.75 to -8.25 mV for the
+       VL comparator at the five corners, against 12 mV (``cmp_offset`` in
+       the sign-off run of the comparator repair, report Comparators)
    * - K-4
      - The offset budget costs decision time
      - A tail small enough for the offset budget lets the input pair work
@@ -554,21 +560,32 @@ others are from the tcim_cell run of ``signoff run`` on the committed layout.
        plans 3.0 ns at ss_cold. After extraction, with the wiring of the
        symmetric layout on the output nodes, the slower comparator takes
        798 to 1224 ps over the five corners.
-     - None yet. A preamplifier or a double-tail comparator would separate
-       gain from regeneration; a first double-tail draft on the schematic
-       showed 19 mV of systematic offset and is not pursued here.
-     - ``cmp_decision`` at every corner.
-     - open, on the pending list with its figure
+     - NAND and NOR latches set straight from the D nodes, a 1.0 um tail
+       and a wider, longer VH latch pair for the offset. Four designs were
+       compared (report Comparators): StrongARMs sized for speed, a
+       double-tail pair, StrongARMs with neutralised inputs and the chosen
+       StrongARMs. None reaches 350 ps once drawn, because the wiring of a
+       cell one bitcell wide doubles the capacitance of its D and output
+       nodes.
+     - ``cmp_decision`` at every corner; ``alrit comparators`` for the four
+       designs on the schematic.
+     - open: 557 to 916 ps after extraction, on the pending list with the
+       four designs in its out_of_reach
    * - K-5
      - One decision draws about 3 fC from the threshold net
      - The 2.0 um input pair that the offset needs moves its gate charge at
        each decision. Seventeen comparators would move a 1.2 pF threshold net
        by about 40 mV, past half a 25 mV trim step.
-     - None in the comparator. The ladder's decoupling is sized from the
-       extracted figure, and the trim wait is lengthened (C-5).
+     - None in the chosen comparator. Neutralising devices on both inputs
+       brought it to 0.74 to 1.06 fC after extraction, but their channel
+       loads RBL while it develops and the column's margin at ss_cold fell
+       to -48.5 mV, so they were not taken. The ladder's decoupling stays
+       sized from the extracted figure, with the lengthened trim wait (C-5).
      - ``cmp_kickback`` at every corner, and the ladder's kickback bench with
-       17 extracted comparators on each threshold.
-     - open, on the pending list
+       17 extracted comparators on each threshold (at most 10.3 mV against
+       12.5 mV in the sign-off run of the comparator repair).
+     - open: 3.23 to 3.93 fC, on the pending list with four designs in its
+       out_of_reach
    * - K-6
      - KLU stops at the first time point of the extracted column
      - With ``.option klu`` the column bench on the extracted tcim_column
@@ -589,12 +606,18 @@ others are from the tcim_cell run of ``signoff run`` on the committed layout.
        and the column bench, which read QL 1.0 ns after SAE, found the two
        -1 reads at 0.94 V and 0.79 V. With the VL set devices at 0.60 um
        QL stalled at 0.63 V at tt.
-     - The VL set devices are 1.20 um and its hold NMOS 0.15/0.30 um. The
-       column bench reads QH and QL just before SAE falls, 1.45 ns after
-       it. A latch that drives both of its sides, or a NAND and NOR latch,
-       would remove the ratio.
-     - ``column_decode`` and ``cmp_decision`` at every corner.
-     - partly built: decoded at the five corners, the decision time open
+     - A NAND pair behind the VH comparator and a NOR pair behind the VL
+       comparator, each D node on the device of the stack next to the rail,
+       so both sides of the latch are driven. The column bench reads QH and
+       QL just before SAE falls, 1.45 ns after it, and they stand within
+       0.006% of the supply of their rails (sign-off run of the comparator
+       repair).
+     - ``column_decode`` and ``cmp_decision`` at every corner, the column's
+       own ``column_latch`` row at every corner, and the release form's
+       ``column_latch_ss_mc`` and ``column_decode_ss_mc`` over 16 samples at
+       ss_cold.
+     - built: NAND and NOR latches replace the ratioed latches; the
+       decision time stays open (K-4)
 
 8. Findings while building the references
 ==========================================
@@ -863,8 +886,11 @@ plan was changed as below. They are listed in the table below.
        are chosen.
      - The comparator bench's energy at every corner, and the 16x16 energy
        bench.
-     - open: the comparator repair and the 16x16 are not built; the
-       stretch row ``cmp_energy`` prints 95 to 107 fJ against 22 fJ
+     - partly covered: ``alrit comparators`` gives the energy of four
+       designs at the five corners on the schematic (37 to 128 fJ per
+       comparator), and the sign-off run of the comparator repair gives
+       84 to 114 fJ for the chosen pair after extraction, against the
+       stretch row's 22 fJ; the 16x16 energy bench is not built
    * - M-5
      - Bistables other than the cells start metastable
      - Only the cell states were set by ``.ic``. The output latches and the

@@ -141,14 +141,15 @@ holds. The row-current bench at ss_cold gives a rise of LP at the far cell of
 ==============
 
 Each column has two StrongARM comparators clocked by SAE. The VH comparator
-has an NMOS input pair and the VL comparator a PMOS pair. Each is followed by
-an inverter on either output node and a latch of two weak cross-coupled
-inverters, set by one device on either side. The comparator's output nodes
-see only the inverter gates, so the state that the latch holds does not load
-one side more than the other. A latch set straight from the output nodes
-remembered its last decision by about 4 mV in the offset bench on the
-schematic, and a NAND latch loaded from the output nodes by its state decided
-in favour of that state at 10 mV of overdrive.
+has an NMOS input pair and the VL comparator a PMOS pair. The VH comparator
+is followed by a NAND pair and the VL comparator by a NOR pair, each set
+straight from the output nodes. Each output node drives the device of the
+stack next to the rail, whose gate load does not change with the state that
+the pair holds. A NAND latch that took the output nodes on its stacked
+inputs decided in favour of its state at 10 mV of overdrive on the
+schematic, and the first layout therefore set a latch of weak inverters
+through an inverter on each node, which the comparator repair replaced
+because it finished a change through its weak side.
 
 Each threshold is trimmed into the window between the two levels that it
 separates, so its margin is half that window, and six sigma of offset must
@@ -165,8 +166,8 @@ of two times more. The budgets are listed in the table below, as
 ==========  ==========  ============  ===============  ==================
 Comparator  Window      Sigma budget  Least W L        Committed pair
 ==========  ==========  ============  ===============  ==================
-VH, NMOS    293 mV      12.2 mV       0.41 um2         2.00/0.21 um
-VL, PMOS    400 mV      16.7 mV       0.07 um2         2.00/0.20 um
+VH, NMOS    293 mV      12.2 mV       0.41 um2         3.20/0.13 um
+VL, PMOS    400 mV      16.7 mV       0.07 um2         3.00/0.13 um
 ==========  ==========  ============  ===============  ==================
 
 The rest of the comparator adds to the offset. A 10 mV rise of the threshold
@@ -193,9 +194,10 @@ The card's current-factor and geometry terms, which this count leaves out,
 are the likely cause of the excess in the PMOS comparator, whose latch
 devices are short. The first sizing, with a 2.0 um tail and latch devices of
 0.13 um, gave 29 mV over 19 samples for the VH comparator. Its tail let the
-input drains fall so fast that the latch decided almost alone, so the tails
-are now small (0.40 um and 1.00 um), and the decision time pays for it.
-The report Column periphery on its extracted layout gives the figures after
+input drains fall so fast that the latch decided almost alone, so the first
+tails were small (0.40 um and 1.00 um). The comparator repair keeps the VH
+tail at 1.0 um and widens its series latch pair to 3.0/0.20 um instead, and
+the report Comparators gives its figures on the schematic and after
 extraction.
 
 The test of the offset bench raises the threshold of one input device by

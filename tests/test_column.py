@@ -175,3 +175,46 @@ def test_trip_search_agrees_with_the_ramp(tmp_path):
     assert search["trip_high_mv"] == pytest.approx(ramp["offset_high_mv"], abs=2)
     assert search["trip_low_mv"] == pytest.approx(ramp["offset_low_mv"], abs=2)
     assert ramp["offset_low_mv"] > 5
+
+
+# ----------------------------------------------------------------------
+# Latch levels at the sampling times
+# ----------------------------------------------------------------------
+
+def _latch_run(tmp_path, levels):
+    """latch_pct of the column bench's measures on QH and QL from sources; levels is {(read index, node):
+    volts} at the sampling times, every other level at a rail."""
+    deck = (ROOT / "benches/column.sp").read_text()
+    measures = [line for line in deck.splitlines()
+                if re.match(r"\.meas tran (qh_|ql_|r_|latch_pct)", line)]
+    times = [float(re.search(r"at=([\d.]+)n", line)[1]) for line in measures if line.startswith(".meas tran qh_")]
+    waves = {}
+    for node, rail in (("qh", 1.2), ("ql", 0.0)):
+        points = []
+        for index, time in enumerate(times):
+            level = levels.get((index, node), rail)
+            points += [f"{time - 0.2:.4f}n {level}", f"{time + 0.2:.4f}n {level}"]
+        waves[node] = " ".join(points)
+    text = "\n".join(["latch levels", spice.SEED_LINE, f"Vqh qh 0 pwl({waves['qh']})",
+                      f"Vql ql 0 pwl({waves['ql']})", f".tran 0.1n {times[-1] + 1:.4f}n", *measures, ".end"])
+    return spice.run(tmp_path, "latch", text), len(times)
+
+
+@pytest.mark.parametrize("levels, percent", [
+    ({(0, "qh"): 1.2 - 0.13}, 100 * 0.13 / 1.2),                   # just past 10% below VDD
+    ({(7, "ql"): 0.11}, 100 * 0.11 / 1.2),                          # just inside 10% above VSS
+    ({(0, "qh"): 0.60, (7, "ql"): 0.30}, 50.0),                     # the larger of two, first read
+    ({(0, "qh"): 0.30, (7, "ql"): 0.60}, 50.0),                     # the larger of two, last read
+])
+def test_latch_level_is_the_farthest_from_a_rail(tmp_path, levels, percent):
+    figures, reads = _latch_run(tmp_path, levels)
+    assert reads == 8
+    assert figures["latch_pct"] == pytest.approx(percent, abs=0.05)
+
+
+def test_latch_level_without_outputs_fails(tmp_path):
+    deck = "\n".join(line for line in (ROOT / "benches/column.sp").read_text().splitlines()
+                     if re.match(r"\.meas tran (r_|latch_pct)", line))
+    with pytest.raises(spice.SpiceError):
+        spice.run(tmp_path, "latch", "\n".join(["latch levels", spice.SEED_LINE, "Vx x 0 0", ".tran 1n 10n",
+                                                deck, ".end"]))

@@ -87,7 +87,8 @@ def test_comparator_sides_placed_as_mirror_images(drawn, name):
 
 @pytest.mark.parametrize("name, clock", [("tcim_cmp_high", "SAE"), ("tcim_cmp_low", "SAEB")])
 def test_comparator_pairs_and_clock_wired_as_mirror_images(drawn, name, clock):
-    assert {"D1", "D2", "X2", "S2", "T", clock} <= set(drawn[name][1].mirrored)
+    q = name.rsplit("_", 1)[1][0].upper()
+    assert {"D1", "D2", "X2", f"Q{q}", f"Q{q}B", "T", clock} <= set(drawn[name][1].mirrored)
 
 
 @pytest.mark.parametrize("name", ["tcim_cmp_high", "tcim_cmp_low"])
@@ -95,17 +96,18 @@ def test_comparator_clock_contacts_the_tail_gate_on_the_axis(drawn, built, name)
     layout, cell = built[name]
     plan = drawn[name][1]
     tail = periphery.placed(plan)[periphery.CENTRE]
-    gate = tail.gates[0]
+    left, right = tail.gates[0][0], tail.gates[-1][2]
 
+    # A tail of several fingers takes its gate contact on the poly that joins them
     contacts = region(layout, cell, 6) & region(layout, cell, 5) - region(layout, cell, 1)
-    over = [box.bbox() for box in contacts.each() if gate[0] <= box.bbox().center().x <= gate[2]]
+    over = [box.bbox() for box in contacts.each() if left <= box.bbox().center().x <= right]
 
     assert [2 * box.center().x for box in over] == [plan.x["twice"]]
 
 
 def test_size_that_cannot_fit_is_refused_naming_the_device():
     sizes = read_column(SIZES)["cmp_high"]
-    sizes["input"] = dataclasses.replace(sizes["input"], w_um=6.0)
+    sizes["input"] = dataclasses.replace(sizes["input"], w_um=2 * sizes["input"].w_um)
     through = periphery.through_tracks(cell_plan().width, read_sizes(SIZES))
 
     with pytest.raises(LayoutError, match=r"M[12] \(input\).*ng = \d+ or more"):

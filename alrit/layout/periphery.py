@@ -14,7 +14,7 @@ from .. import column
 from . import bitcell, place
 from .draw import (ACT_SPACE, CONT, CONT_SPACE, GATE_TO_PSD, M1_SPACE, MX_SPACE, NWELL_ENCLOSURE, NWELL_TIE,
                    POLY_PAD, POLY_SPACE, POLY_TO_ACTIV, SITE, TAP_PITCH, VIA, Drawing, LayoutError)
-from .place import Column, Placed, Row, device_shape, orient
+from .place import BAR, Column, Placed, Row, device_shape, orient
 from .route import (AREA, CLASH_HISTORY, LANDING, LINE, SPACE, STACK_LANDING, TRACK_PITCH, Router, RouteError,
                     Shape, Shapes, Terminal, around, drawn_errors, fill_area, gap, route, via)
 
@@ -45,10 +45,11 @@ CROSSING        = ("WE", "PCH_B", "SAE", "VH", "VL")    # nets across the column
 FROM_TOP        = {"BL": "c0", "BLB": "c4", "RBL": "r2"}  # bitcell columns of the nets from the array
 FROM_BOTTOM     = ("DIN", "QH", "QL")                    # nets that leave at the foot of the column
 
-# Partners of the devices of one side of a comparator, by name or by the inverter's name; the two sides
-# are placed as mirror images about the centre column, which holds CENTRE. LB stands on the side of IA,
-# whose output is its gate, so that only the D and Q pairs cross the axis.
-MIRROR          = {"M1": "M2", "M3": "M4", "M5": "M6", "R1": "R2", "R3": "R4", "IA": "IB", "LB": "LA", "HA": "HB"}
+# Partners of the devices of one side of a comparator, by name or by a prefix of two letters; the two
+# sides are placed as mirror images about the centre column, which holds CENTRE. Each NAND or NOR gate
+# of the output latch stands on the side of the node that sets it, so that only the Q pair crosses the
+# axis.
+MIRROR          = {"M1": "M2", "M3": "M4", "M5": "M6", "R1": "R2", "R3": "R4", "IA": "IB", "NA": "NB"}
 CENTRE          = "MT"
 
 
@@ -223,6 +224,15 @@ def _column(devices, pair, sizes, shape):
     return found
 
 
+def _contact_fits(device, y):
+    """True where the poly of a gate contact at height y keeps off the device's Activ, and meets the bar
+    that joins its fingers or keeps the poly spacing to it."""
+    reach = y - POLY_PAD // 2 - device.top if device.device.kind == "nmos" else device.bottom - y - POLY_PAD // 2
+    if reach < POLY_TO_ACTIV:
+        return False
+    return device.shape.ng == 1 or reach <= POLY_TO_ACTIV + BAR or reach >= POLY_TO_ACTIV + BAR + POLY_SPACE
+
+
 def _split(devices, pair, sizes, shape):
     """The pair as one column, or as an NMOS column and a PMOS column where their gates differ and the
     gap between them holds no two gate contacts one above the other on the Metal1 tracks."""
@@ -230,10 +240,8 @@ def _split(devices, pair, sizes, shape):
     if found.shared or len(found.devices) < 2:
         return [found]
     _, tracks, metals = _tracks(shape)
-    low = [y for y, allowed in zip(tracks, metals) if 1 in allowed and
-           y - POLY_PAD // 2 >= found.nmos.top + POLY_TO_ACTIV]
-    high = [y for y, allowed in zip(tracks, metals) if 1 in allowed and
-            y + POLY_PAD // 2 <= found.pmos.bottom - POLY_TO_ACTIV]
+    low = [y for y, allowed in zip(tracks, metals) if 1 in allowed and _contact_fits(found.nmos, y)]
+    high = [y for y, allowed in zip(tracks, metals) if 1 in allowed and _contact_fits(found.pmos, y)]
     if any(upper - lower >= POLY_PAD + POLY_SPACE for lower in low for upper in high):
         return [found]
     return [_column(devices, (pair[0], None), sizes, shape), _column(devices, (None, pair[1]), sizes, shape)]
@@ -319,6 +327,10 @@ def _place(cell, sizes, shape, join=True):
     if floor.centre:
         ahead += _split(devices, floor.centre, sizes, shape)
     pitches = orient(ahead)[:-1]
+    # The image of the column beside the centre meets the centre's other end, so it shares a diffusion
+    # only with a centre device whose ends are on one net
+    if floor.half and any(device.nets[0] != device.nets[-1] for device in ahead[-1].devices):
+        pitches[-1] = None
     if not join:
         pitches = [None] * len(pitches)
 
@@ -429,7 +441,7 @@ def _ties(p):
              Shape("Metal1", (0, shape.vss[0], length, shape.vss[1]), "VSS"),
              Shape("Metal1", (0, shape.vdd[0], length, shape.vdd[1]), "VDD")]
     middle = sum(TIE) // 2
-    for x in range(SITE // 2, length - SITE // 4, TAP_PITCH):
+    for x in range(SITE // 2, length - CONT // 2 - CONT_IN_ACTIV + 1, TAP_PITCH):
         found.append(Shape("Cont", around(x, middle, CONT // 2, CONT // 2), "VSS"))
     top = shape.p_top + NWELL_ENCLOSURE
     found.append(Shape("NWell", (0, p.nwell, length, top)))
@@ -695,13 +707,18 @@ def _half(symmetry, nets, p):
         # the axis, and the drain joins it later
         aside = [terminal for terminal in terminals if terminal.name in centre and
                  any(p.slots[node[0]] * 2 != symmetry.twice for node in terminal.nodes)]
+        through = symmetry.axis is not None and Terminal(
+            {(symmetry.axis, track, 2): (0, []) for track, allowed in enumerate(p.metals) if 2 in allowed},
+            name=f"{net} through the axis")
         if aside:
-            if other != net or symmetry.axis is None:
+            if other != net or not through:
                 raise RouteError(f"{net} reaches the centre column beside the axis")
             symmetry.centre += [(net, terminal) for terminal in aside]
-            terminals = [terminal for terminal in terminals if terminal not in aside] + [Terminal(
-                {(symmetry.axis, track, 2): (0, []) for track, allowed in enumerate(p.metals) if 2 in allowed},
-                name=f"{net} through the axis")]
+            terminals = [terminal for terminal in terminals if terminal not in aside] + [through]
+        # A net of its own image on both sides, but on no device of the axis, meets its image on the axis
+        elif other == net and through and not _one_side(nets, net, p) and not any(
+                all(2 * p.slots[node[0]] == symmetry.twice for node in terminal.nodes) for terminal in terminals):
+            terminals = terminals + [through]
         reach = p.slots[symmetry.edge] + LANDING["Metal2"][0] if net in crossing else axis if other != net else None
         half, seen = [], set()
         for source, image in ((terminals, False), (terminals if other == net else nets.get(other, []), True)):
@@ -763,7 +780,8 @@ class SymmetricRouter(RowRouter):
         self.alone = {}                 # net: its shapes that have no image
         self.reach = {net: p.slots[symmetry.edge] + LANDING["Metal2"][0] for pair in symmetry.crossing
                       for net in pair}
-        self.lines = {y: net for net, (y, _) in p.lines.items()}
+        # Lines that run the whole row pass over both nets of a pair alike
+        self.lines = {y: net for net, (y, kind) in p.lines.items() if kind in ("top", "bottom")}
 
     @property
     def drawn(self):
@@ -779,7 +797,7 @@ class SymmetricRouter(RowRouter):
         reach = self.reach.get(net)
         if reach is not None and any(shape.box[2] > reach for shape in shapes):
             return None
-        # Pair nets keep off Metal2 under the lines along the row, which pass only one net of each pair
+        # Pair nets keep off Metal2 under the lines that pass only one net of each pair
         other = self.symmetry.nets.get(net, net)
         if other != net and place[0] != "pick" and any(
                 shape.layer == "Metal2" and self.lines.get((shape.box[1] + shape.box[3]) // 2, net) not in (net, other)

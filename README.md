@@ -16,7 +16,13 @@ The two set-up commands on a fresh machine are listed in the table below.
 Sign-off runs with `make signoff`, which builds from source and runs
 `signoff run` on every CI configuration (today `signoff/tcim_cell.toml`).
 `make signoff-full` runs the release form `signoff/tcim_cell_full.toml`,
-which CI does not run. `alrit firstcut` prints the sizes that the equations
+which CI does not run, and `make latch-rows` runs two of its rows alone, the
+column bench at ss_cold over 16 samples, from a configuration that
+`python -m alrit.rows` writes with those rows and the form's corners,
+cells and benches. `alrit comparators` runs the comparator designs of
+`alrit/comparators.py` and the chosen one on the schematic, on the
+comparator and ramp benches at the five corners and over 16 samples, and
+prints their tables. `alrit firstcut` prints the sizes that the equations
 give for the read port, the encoder's level devices and the comparator input
 pairs beside the committed ones, and the decoupling of the thresholds; it
 runs short ngspice fits and caches them under `build/fit`. Two commands read
@@ -72,8 +78,9 @@ down: the write driver, the RBL precharge device, the VH comparator and the
 VL comparator. The write driver drives BL to DIN and BLB to its complement
 while WE is high and leaves both floating otherwise. Each comparator is a
 StrongARM clocked by SAE, with an NMOS input pair for VH and a PMOS pair for
-VL, followed by a latch that holds the result until the next SAE. The outputs
-are decoded as in the table below.
+VL, followed by a latch that holds the result until the next SAE: a NAND pair
+behind the VH comparator and a NOR pair behind the VL comparator, each set
+from the StrongARM's D nodes. The outputs are decoded as in the table below.
 
 | Product | QH | QL |
 |---------|----|----|

@@ -16,10 +16,11 @@ column periphery is 206 um2 per column.
 
 ## 2. Comparators
 
-The comparator rows over the five corners of the short form are listed in
-the table below. The offsets are those of the ramp bench. The decision time,
-kickback and energy are those of the comparator bench, whose own trip-point
-search agreed with the ramp within 3.7 mV at every corner.
+The comparators and their output latches were redesigned in the comparator
+repair, and the report Comparators gives their figures, the four designs
+compared and the choice. The figures of the first comparators, with ratioed
+output latches, are kept in the table below for comparison (signoff run of
+27058c8).
 
 | Corner  | VH offset (mV) | VL offset (mV) | Decision (ps) | Kickback (fC) | Energy VH / VL (fJ) |
 |---------|----------------|----------------|---------------|---------------|---------------------|
@@ -29,32 +30,26 @@ search agreed with the ramp within 3.7 mV at every corner.
 | sf_cold | 2.25           | -23.25         | 928           | 3.54          | 82.4 / 96.0         |
 | fs_hot  | 6.75           | -24.75         | 986           | 3.97          | 88.5 / 102.8        |
 
-Over 8 mismatch samples at tt the VH comparator's offset has a mean and three
-sigma from -24.1 mV to 29.7 mV, inside its 36 mV, and the VL comparator's from
--49.6 mV to 0.5 mV, inside its 50 mV. The VL comparator's systematic offset,
-the decision time and the kickback miss their rows and stand on the pending
-list. The energy row is a stretch row.
-
-`alrit energy` set the energy of the comparator bench at tt against a C V
-squared count of the same run. Each node's capacitance was taken from the
+`alrit energy` set the energy of the first comparators at tt against a
+C V squared count of the same run. Each node's capacitance was taken from the
 imaginary part of its admittance at 1 GHz on the extracted netlist, and its
 upward travel from the run. The count came to 75.8 fJ for the VH comparator
 against 83.0 fJ from its supply, and 89.9 fJ against 98.3 fJ for the VL
 comparator, so the count accounts for 91% of each. It leaves out the crowbar
-current that flows while the latch regenerates. The D nodes carry 9.4 to
-9.7 fF after extraction, against 4.4 fF on the schematic, so the wiring of
-the mirrored layout doubles the energy (43.6 fJ and 50.0 fJ on the
-schematic) and is the likely cause of the slower decision (549 ps at tt on
-the schematic).
+current that flows while the latch regenerates. The D nodes carried 9.4 to
+9.7 fF after extraction, against 4.4 fF on the schematic. The count was not
+repeated for the new comparators.
 
 ## 3. Column
 
 The column bench wrote row 15 to +1 and row 14 to -1 through the write
 driver and decoded all eight reads of Table 1 at every corner and in every
-sample. The smallest margin of RBL inside the window of its product was
-24.5 mV at ss_cold, where a 0 read stands at 0.975 V against VH at 1.0 V at
-the nominal sense time; it is 98.0 mV at sf_cold and about 181 mV at the
-other corners and in the samples.
+sample. With the comparators of the repair, the smallest margin of RBL
+inside the window of its product was 8.9 mV at ss_cold, where a 0 read
+stands at 0.990 V against VH at 0.999 V at the nominal sense time; it is
+83.1 mV at sf_cold and 170 to 186 mV at the other corners and in the samples
+(signoff run of the comparator repair). With the first comparators it was
+24.5 mV at ss_cold.
 
 ## 4. Crossings
 
@@ -73,5 +68,8 @@ At ss, -40 C and 1.08 V the read stack moves RBL by only 12 mV in the
 nominal 1.2 ns, so the four 0 reads decode as +1, and the VL comparator's
 latch stalls at mid-rail in its search and decisions (K-7). The first needs
 the trimmed sense time and a threshold that follows VDD, as the ladder's
-taps will. The second needs a latch that does not rely on a ratio. Both
-stand on the pending list.
+taps will. The second needs a latch that does not rely on a ratio. These
+runs were made with the first comparators. With those of the repair, and the
+thresholds following the supply, the VL latch resolves every read and only
+the four 0 reads remain wrong at ss, -40 C and 1.08 V (report Comparators,
+Section 6).
