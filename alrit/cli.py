@@ -257,8 +257,11 @@ def comparators(args):
     from . import comparators as candidates
 
     try:
-        rows = candidates.study(ROOT, args.out, args.samples, args.jobs)
-        candidates.write_csv(rows, args.out / "comparators.csv")
+        if args.rows:
+            rows = candidates.read_csv(args.rows)
+        else:
+            rows = candidates.study(ROOT, args.out, args.samples, args.jobs)
+            candidates.write_csv(rows, args.out / "comparators.csv")
         text = candidates.tables(rows)
     except candidates.StudyError as error:
         raise config.ConfigError(str(error)) from None
@@ -329,6 +332,7 @@ def main(argv=None):
     study.add_argument("--jobs", type=int, default=1, help="runs at a time, one thread each")
     study.add_argument("--out", type=Path, default=ROOT / "build/comparators")
     study.add_argument("--table", type=Path, default=ROOT / "build/comparators/comparators.md")
+    study.add_argument("--rows", type=Path, help="tables from the CSV of an earlier run, with no simulation")
     study.set_defaults(run=comparators)
     cost = commands.add_parser("runtimes", help="seconds of each bench in a signoff run, largest first")
     cost.add_argument("--runs", type=Path, default=ROOT / "build/signoff/tcim_cell")

@@ -191,3 +191,21 @@ def test_neutralisers_sit_on_the_tail_side_of_each_input(cell, threshold):
     for name in ("KA", "KB"):
         assert devices[name].kind == devices["M1"].kind
         assert devices[name].drain == devices[name].source
+
+
+def test_command_tables_an_earlier_run(tmp_path, capsys):
+    from alrit import cli
+
+    comparators.write_csv(_study("strongarm") + _study("double_tail") + _study("neutralised") + _study("chosen"),
+                          tmp_path / "study.csv")
+    code = cli.main(["comparators", "--rows", str(tmp_path / "study.csv"), "--table", str(tmp_path / "out.md")])
+    assert code == 0
+    assert "| chosen | ss_cold | 300.0 | 400.0 |" in (tmp_path / "out.md").read_text()
+
+
+def test_command_with_a_garbled_csv_fails(tmp_path, capsys):
+    from alrit import cli
+
+    (tmp_path / "study.csv").write_text("design,value\n")
+    assert cli.main(["comparators", "--rows", str(tmp_path / "study.csv"), "--table", str(tmp_path / "out.md")]) == 2
+    assert "first line" in capsys.readouterr().err

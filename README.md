@@ -22,7 +22,7 @@ column bench at ss_cold over 16 samples, from a configuration that
 cells and benches. `alrit comparators` runs the comparator designs of
 `alrit/comparators.py` and the chosen one on the schematic, on the
 comparator and ramp benches at the five corners and over 16 samples, and
-prints their tables. `alrit firstcut` prints the sizes that the equations
+prints their tables; with `--rows` it tables the CSV of an earlier run. `alrit firstcut` prints the sizes that the equations
 give for the read port, the encoder's level devices and the comparator input
 pairs beside the committed ones, and the decoupling of the thresholds; it
 runs short ngspice fits and caches them under `build/fit`. Two commands read

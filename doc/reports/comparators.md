@@ -21,9 +21,9 @@ it.
 The input pairs are 3.2 um (VH) and 3.0 um (VL) wide at 0.13 um, so that
 the two comparators load RBL with about the gate area of the first design
 (0.81 um2 against 0.82 um2), and the VH pair meets the least area of the
-first cut (0.41 um2). The offset is set by the series latch pair, not by the input pair
-(K-2 of the design review), so the VH comparator's NMOS latch pair is
-3.0/0.20 um and its tail 1.0 um. The sizes are in sizes/tcim.toml. The two
+first cut (0.41 um2). The offset is set by the series latch pair, not by the
+input pair (K-2 of the design review), so the VH comparator's NMOS latch
+pair is 3.0/0.20 um and its tail 1.0 um. The sizes are in sizes/tcim.toml. The two
 halves of each cell are drawn as mirror images about the tail, and the two
 SAEB inverters of tcim_cmp_low make its clock wiring alike on both sides.
 
@@ -184,10 +184,9 @@ The designs were judged by the figures of the plan's choice: the decode
 margin at ss_cold, the cycle, the decoupling that the kickback needs and
 the energy per read.
 
-- Decode margin: the chosen design keeps the margin of the first design
-  (8.9 mV at ss_cold, against 24.5 mV before), while the neutralised one
-  gives it up (-48.5 mV),
-  because its neutraliser loads RBL while it develops.
+- Decode margin: the chosen design keeps a margin at ss_cold (8.9 mV,
+  against 24.5 mV with the first design), while the neutralised one gives
+  it up (-48.5 mV), because its neutraliser loads RBL while it develops.
 - Cycle: the slower comparator decides in 916 ps at ss_cold, against
   1224 ps for the first design and 1170 ps for the neutralised one. The
   control block's latch wait was sized for 1.22 ns and is not shortened
