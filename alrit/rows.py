@@ -6,10 +6,9 @@
 # and only those rows. Usage: python -m alrit.rows CONFIG ROW... > OUT.toml
 
 import sys
-import tomllib
 from pathlib import Path
 
-from . import ROOT
+from . import ROOT, config
 
 
 class RowsError(Exception):
@@ -18,12 +17,9 @@ class RowsError(Exception):
 
 def _read(path):
     try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except OSError as error:
-        raise RowsError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise RowsError(f"{path}: {error}") from None
+        return config.read_toml(path)
+    except config.ConfigError as error:
+        raise RowsError(str(error)) from None
 
 
 def select(config, names, root=ROOT):
