@@ -197,7 +197,11 @@ the energy per read.
   threshold and its 300 ns wait. The neutralised design would allow about a
   quarter of that decoupling.
 - Energy: 84 to 114 fJ per comparator, about that of the first design (79 to
-  107 fJ) and 25 to 40 fJ less than the neutralised design.
+  107 fJ) and 25 to 40 fJ less than the neutralised design. Every ternary
+  read fires both comparators of its column, so they alone draw 188 to
+  211 fJ per column read (the sums of Section 4), against the 100 fJ of the
+  stretch row for the energy of a read, which therefore fails on the built
+  parts before the precharge, the row lines and the references are counted.
 
 The decision row (350 ps) is missed by every design once it is drawn: the
 D nodes and the latch outputs of a cell one bitcell wide carry 6 to 10 fF of
